@@ -1,0 +1,94 @@
+* Ambrel gain bench
+* ----------------------------------------------------------------------------
+* gain.sp         endpoint slope of OUT against CMS, both gains
+* ----------------------------------------------------------------------------
+
+.include ../spice/ambrel.spice
+.param vdd=3.3 vdd12=1.2 gsel=0
+
+* ----------------------------------------------------------------------------
+* supplies, pins and sources
+* ----------------------------------------------------------------------------
+vsupply  vdd33   0        {vdd}
+vcore    vdd12   0        {vdd12}
+ven      en_in   0        {vdd12}
+rensrc   en_in   en       1k
+vgain    g40_in  0        {gsel*vdd12}
+rg40src  g40_in  g40      1k
+vref     ref_in  0        {vdd/2}
+rrefsrc  ref_in  ref      10k
+vcms     cms     0        {vdd/2} ac 1
+rcmssrc  cms     cms_pin  10k
+
+* ----------------------------------------------------------------------------
+* driver and electrode load
+* ----------------------------------------------------------------------------
+xdut     cms_pin ref out en g40 vdd33 vdd12 0  ambrel
+vmid     mid     0        {vdd/2}
+rload    out     mid      100k
+cload    out     0        10p
+
+.nodeset v(out)={vdd/2} v(xdut.sum)={vdd/2}
+.save all @n.xdut.xamp.xstage2.xm6.nsg13_hv_nmos[vds] @n.xdut.xamp.xstage2.xm6.nsg13_hv_nmos[vdss]
++ @n.xdut.xamp.xstage2.xm7.nsg13_hv_pmos[vds] @n.xdut.xamp.xstage2.xm7.nsg13_hv_pmos[vdss]
+
+* ----------------------------------------------------------------------------
+* gain -10
+* ----------------------------------------------------------------------------
+.control
+op
+let start = v(vdd33) / 2 - 0.22
+let stop = v(vdd33) / 2 + 0.22
+dc vcms $&start $&stop 0.0002
+let out_low = 0.4
+let out_high = vecmax(v(vdd33)) - 0.4
+let ideal_gain = -10
+.endc
+.include measure/endpoints.ngs
+.include measure/endpoint_margins.ngs
+.control
+set error_g10 = "$error_pct"
+set slope_g10 = "$slope"
+set m6_low_g10 = "$m6_low"
+set m6_high_g10 = "$m6_high"
+set m7_low_g10 = "$m7_low"
+set m7_high_g10 = "$m7_high"
+set aol_low_g10 = "$aol_low"
+set aol_high_g10 = "$aol_high"
+.endc
+
+* ----------------------------------------------------------------------------
+* gain -40
+* ----------------------------------------------------------------------------
+.control
+alterparam gsel=1
+reset
+op
+let start = v(vdd33) / 2 - 0.055
+let stop = v(vdd33) / 2 + 0.055
+dc vcms $&start $&stop 0.00005
+let out_low = 0.4
+let out_high = vecmax(v(vdd33)) - 0.4
+let ideal_gain = -40
+.endc
+.include measure/endpoints.ngs
+.include measure/endpoint_margins.ngs
+.control
+echo "error_g10_pct = $error_g10"
+echo "error_g40_pct = $error_pct"
+echo "slope_g10 = $slope_g10"
+echo "slope_g40 = $slope"
+echo "m6_margin_low_g10_mv = $m6_low_g10"
+echo "m6_margin_high_g10_mv = $m6_high_g10"
+echo "m7_margin_low_g10_mv = $m7_low_g10"
+echo "m7_margin_high_g10_mv = $m7_high_g10"
+echo "m6_margin_low_g40_mv = $m6_low"
+echo "m6_margin_high_g40_mv = $m6_high"
+echo "m7_margin_low_g40_mv = $m7_low"
+echo "m7_margin_high_g40_mv = $m7_high"
+echo "aol_low_g10_db = $aol_low_g10"
+echo "aol_high_g10_db = $aol_high_g10"
+echo "aol_low_g40_db = $aol_low"
+echo "aol_high_g40_db = $aol_high"
+.endc
+.end

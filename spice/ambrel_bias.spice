@@ -1,0 +1,48 @@
+* ----------------------------------------------------------------------------
+* ambrel_bias.spice    constant-gm bias with start-up and enable
+* ----------------------------------------------------------------------------
+
+.subckt ambrel_bias VDD33 VSS EN EN_B PB1 PB2 NB
+
+* core
+* Both NMOS run near weak inversion, so Iref = n UT ln(4) / R and every
+* weakly inverted device fed from it has gm = I / (n UT), which follows 1/R.
+XN1   NB     NB     VSS    VSS    sg13_hv_nmos w=40u  l=2u  ng=2   $ unit, gm/Id near 21 at 2.5 uA
+XN2A  PB1    NB     SRC    VSS    sg13_hv_nmos w=40u  l=2u  ng=2   $ K = 4, four units for a centroid
+XN2B  PB1    NB     SRC    VSS    sg13_hv_nmos w=40u  l=2u  ng=2
+XN2C  PB1    NB     SRC    VSS    sg13_hv_nmos w=40u  l=2u  ng=2
+XN2D  PB1    NB     SRC    VSS    sg13_hv_nmos w=40u  l=2u  ng=2
+XRB   SRC    VSS    VSS    rhigh w=1u l=13.5u                     $ 20k, 50 mV across it sets about 2.4 uA
+XP1   PB1    PB1    VDD33  VDD33  sg13_hv_pmos w=10u  l=4u         $ reference for the stage 1 tail
+XP2   NB     PB1    VDD33  VDD33  sg13_hv_pmos w=10u  l=4u         $ returns Iref to XN1
+
+* stage 2 reference
+XN3A  PB2    NB     VSS    VSS    sg13_hv_nmos w=40u  l=2u  ng=2   $ two units, 5 uA
+XN3B  PB2    NB     VSS    VSS    sg13_hv_nmos w=40u  l=2u  ng=2
+XP3   PB2    PB2    VDD33  VDD33  sg13_hv_pmos w=10u  l=2u         $ unit of the stage 2 load, 1/12
+
+* gate lines ride VDD33
+XCB1  VDD33  PB1    cap_cmim w=40u l=40u                          $ 2.4 pF, PB1 follows supply steps
+XCB2  VDD33  PB2    cap_cmim w=50u l=50u                          $ 3.8 pF, load current must not move at 20 MHz
+
+* start-up
+* XSU pulls PB1 down until Iref flows, then XSENSE takes X low. The pull-up
+* is gated by EN_B, so the start-up cannot fire while disabled.
+XPU   X      EN_B   VDD33  VDD33  sg13_hv_pmos w=0.3u l=50u        $ weak, under 1 uA while enabled
+XSENSE X     NB     VSS    VSS    sg13_hv_nmos w=40u  l=2u  ng=2   $ sinks a unit Iref, wins over XPU
+XXOFF X      EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
+XSU   PB1    X      VSS    VSS    sg13_hv_nmos w=1u   l=2u         $ strong enough against XCB1 during the ramp
+
+* enable
+XOFF1 PB1    EN     VDD33  VDD33  sg13_hv_pmos w=2u   l=0.5u
+XOFF2 PB2    EN     VDD33  VDD33  sg13_hv_pmos w=2u   l=0.5u
+XOFF3 NB     EN_B   VSS    VSS    sg13_hv_nmos w=2u   l=0.5u
+
+* wire loads
+XW1   PB1    VSS    cparasitic c=20f
+XW2   PB2    VSS    cparasitic c=20f
+XW3   NB     VSS    cparasitic c=20f
+XW4   SRC    VSS    cparasitic c=5f
+XW5   X      VSS    cparasitic c=5f
+
+.ends ambrel_bias
