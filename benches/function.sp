@@ -29,7 +29,7 @@ cload    out     0        10p
 
 .control
 op
-print v(out) v(xdut.sum) v(xdut.on)
+print v(out)
 run
 
 * The tone peaks at 25 ms and dips at 35 ms, in the second period.

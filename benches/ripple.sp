@@ -30,7 +30,7 @@ cload    out     0        10p
 .tran 0.1n 4u 0 0.25n
 .control
 op
-print v(out) v(xdut.sum) v(xdut.on)
+print v(out)
 run
 meas tran out_pp pp v(out) from=3u to=4u
 meas tran supply_pp pp v(vdd33) from=3u to=4u

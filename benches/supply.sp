@@ -27,7 +27,7 @@ cload    out     0        10p
 .tran 50n 600u 0 1u
 .control
 op
-print v(out) v(xdut.sum) v(xdut.on)
+print v(out)
 run
 let idd = -(i(vsupply) + i(vcore))
 meas tran idd_on avg idd from=200u to=300u
