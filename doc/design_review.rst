@@ -12,7 +12,9 @@ Ambrel design review
 The plan was reviewed before any design work by readers who had no part in it.
 The table below gives each finding with its failing case, its severity, the fix
 in the design and the run that covers it. A finding marked *open* in the last
-column waits for the corner and layout work.
+column waits for the corner and layout work. Figures in the fix column come
+from ``signoff run signoff/ambrel.toml`` on the schematic, as made by
+``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +31,9 @@ column waits for the corner and layout work.
        follower margin falls to 47 to 54 degrees at fast_hot.
      - serious
      - The bias core runs near weak inversion, so Iref is n UT ln(4)/R and the
-       pair, fed from it, has gm1 near Iref/(n UT), which follows 1/R. GBW
-       moves 1.33 to 3.03 MHz from slow_cold to fast_hot.
+       pair, fed from it, has gm1 near Iref/(n UT), which follows 1/R. From
+       slow_cold to fast_hot GBW moves 1.38 to 3.56 MHz, and gm6/gm1 falls
+       only from 2.9 to 2.5.
      - follower and loop benches at all three corners in CI, printing gm1, gm6
        and GBW.
    * - R2
