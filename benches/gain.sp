@@ -45,6 +45,10 @@ let out_high = vecmax(v(vdd33)) - 0.4
 let ideal_gain = -10
 .endc
 .include measure/endpoints.ngs
+.control
+set error_pct = "$&gain_error_pct"
+set slope = "$&gain_slope"
+.endc
 .include measure/endpoint_margins.ngs
 .control
 set error_g10 = "$error_pct"
@@ -72,6 +76,10 @@ let out_high = vecmax(v(vdd33)) - 0.4
 let ideal_gain = -40
 .endc
 .include measure/endpoints.ngs
+.control
+set error_pct = "$&gain_error_pct"
+set slope = "$&gain_slope"
+.endc
 .include measure/endpoint_margins.ngs
 .control
 echo "error_g10_pct = $error_g10"
