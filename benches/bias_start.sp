@@ -16,7 +16,7 @@ xshift   vdd12 vdd33 0 en on on_b  ambrel_ls
 * Stages as a follower, so each bias line drives its real load.
 rreftop  vdd33   ref      20k
 rrefbot  ref     0        20k
-xamp     vdd33 0 ref out on on_b out  ambrel_opamp
+xamp     vdd33 0 ref out on on_b out wake  ambrel_opamp
 ehalf    half    0        vdd33 0 0.5
 rload    out     half     100k
 cload    out     0        10p

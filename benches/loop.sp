@@ -29,8 +29,8 @@ xshiftg40  vdd12 vdd33 0 g40 high high_b  ambrel_ls
 * ----------------------------------------------------------------------------
 rrefv    mid     refv     10k
 rcmsv    mid     cmsv     10k
-xampv    vdd33 0 refv sumv on on_b loopv_x      ambrel_opamp
-xladv    cmsv sumv loopv_y high high_b vdd33 0  ambrel_ladder
+xampv    vdd33 0 refv sumv on on_b loopv_x wakev      ambrel_opamp
+xladv    cmsv sumv loopv_y high high_b wakev vdd33 0  ambrel_ladder
 vloopv   loopv_y loopv_x  dc 0 ac 1
 rloadv   loopv_y mid      100k
 cloadv   loopv_y 0        10p
@@ -40,8 +40,8 @@ cloadv   loopv_y 0        10p
 * ----------------------------------------------------------------------------
 rrefi    mid     refi     10k
 rcmsi    mid     cmsi     10k
-xampi    vdd33 0 refi sumi on on_b loopi_x      ambrel_opamp
-xladi    cmsi sumi loopi_y high high_b vdd33 0  ambrel_ladder
+xampi    vdd33 0 refi sumi on on_b loopi_x wakei      ambrel_opamp
+xladi    cmsi sumi loopi_y high high_b wakei vdd33 0  ambrel_ladder
 vloopi   loopi_y loopi_x  dc 0
 iloopi   0       loopi_x  dc 0 ac 1
 rloadi   loopi_y mid      100k
@@ -59,6 +59,7 @@ set gm1_us = "$&gm1"
 set gm6_us = "$&gm6"
 .endc
 .include measure/loop_gain.ngs
+.include measure/margin.ngs
 .control
 let amplifier = mag(v(loopv_x) / (v(refv) - v(sumv)))
 meas ac gain_10k find amplifier at=10k
@@ -72,6 +73,7 @@ op
 print v(loopv_x) v(sumv) v(high) v(on)
 .endc
 .include measure/loop_gain.ngs
+.include measure/margin.ngs
 .control
 echo "gm1_us = $gm1_us"
 echo "gm6_us = $gm6_us"

@@ -33,7 +33,7 @@ cload    out     0        10p
 
 xdut     cms ref out en g40 vdd33 vdd12 0  ambrel
 
-.save v(out) v(vdd33) @n.xdut.xamp.xbias.xn1.nsg13_hv_nmos[ids]
+.save v(out) v(vdd33) v(xdut.wake) @n.xdut.xamp.xbias.xn1.nsg13_hv_nmos[ids]
 
 * ----------------------------------------------------------------------------
 * case 1, load returned to VDD33/2
@@ -50,6 +50,19 @@ meas tran iref_final find iref at=100u
 let iref_share = iref / iref_final
 meas tran bias_95 when iref_share=0.95 cross=last
 meas tran out_final find v(out) at=100u
+
+* WAKE's fall, and the step it leaves at OUT once the gain is -40
+let wake_share = v(xdut.wake) / (v(vdd33) + 1e-6)
+meas tran wake_fall when wake_share=0.5 fall=last
+meas tran out_at_fall find v(out) at=wake_fall
+let glitch_end = wake_fall + 10e-6
+meas tran out_fall_max max v(out) from=$&wake_fall to=$&glitch_end
+meas tran out_fall_min min v(out) from=$&wake_fall to=$&glitch_end
+let wake_step = (out_final - out_at_fall) * 1000
+let wake_glitch = max(out_fall_max - out_at_fall, out_at_fall - out_fall_min) * 1000
+set wake_fall = "$&wake_fall"
+set wake_step = "$&wake_step"
+set wake_glitch = "$&wake_glitch"
 .endc
 .include measure/settle.ngs
 .control
@@ -84,5 +97,9 @@ let bias_95_us = $bias_95 * 1e6
 print bias_95_us
 echo "out_error_final_mv = $final_error"
 echo "out_error_10us_mv = $out_error_10us"
+let wake_fall_us = $wake_fall * 1e6
+print wake_fall_us
+echo "wake_step_mv = $wake_step"
+echo "wake_glitch_mv = $wake_glitch"
 .endc
 .end

@@ -13,7 +13,7 @@ XSHIFTEN   VDD12 VDD33 VSS EN  ON   ON_B    ambrel_ls
 XSHIFTG40  VDD12 VDD33 VSS G40 HIGH HIGH_B  ambrel_ls
 
 * amplifier and ladder
-XAMP       VDD33 VSS REF SUM ON ON_B OUT    ambrel_opamp
-XLADDER    CMS SUM OUT HIGH HIGH_B VDD33 VSS ambrel_ladder
+XAMP       VDD33 VSS REF SUM ON ON_B OUT WAKE         ambrel_opamp
+XLADDER    CMS SUM OUT HIGH HIGH_B WAKE VDD33 VSS ambrel_ladder
 
 .ends ambrel

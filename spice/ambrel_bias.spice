@@ -2,7 +2,7 @@
 * ambrel_bias.spice    constant-gm bias with start-up and enable
 * ----------------------------------------------------------------------------
 
-.subckt ambrel_bias VDD33 VSS EN EN_B PB1 PB2 NB
+.subckt ambrel_bias VDD33 VSS EN EN_B PB1 PB2 NB WAKE
 
 * core
 * Both NMOS run near weak inversion, so Iref = n UT ln(4) / R and every
@@ -33,6 +33,30 @@ XSENSE X     NB     VSS    VSS    sg13_hv_nmos w=40u  l=2u  ng=2   $ sinks a uni
 XXOFF X      EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
 XSU   PB1    X      VSS    VSS    sg13_hv_nmos w=1u   l=2u         $ strong enough against XCB1 during the ramp
 
+* wake-up hold
+* WAKE rises with EN and falls once the timer node TD, charged through RT
+* from the moment X shows that Iref flows, passes the NOR's threshold. RT
+* and CT are rhigh and cap_cmim, so the hold tracks the amplifier's settling
+* time constant over corners.
+XPT   TOP    EN_B   VDD33  VDD33  sg13_hv_pmos w=1u   l=0.5u       $ no timer current while disabled
+XRT0  TOP    T1     VSS    rhigh w=0.5u l=135u                    $ ten segments, 4 Mohm in all
+XRT1  T1     T2     VSS    rhigh w=0.5u l=135u
+XRT2  T2     T3     VSS    rhigh w=0.5u l=135u
+XRT3  T3     T4     VSS    rhigh w=0.5u l=135u
+XRT4  T4     T5     VSS    rhigh w=0.5u l=135u
+XRT5  T5     T6     VSS    rhigh w=0.5u l=135u
+XRT6  T6     T7     VSS    rhigh w=0.5u l=135u
+XRT7  T7     T8     VSS    rhigh w=0.5u l=135u
+XRT8  T8     T9     VSS    rhigh w=0.5u l=135u
+XRT9  T9     TD     VSS    rhigh w=0.5u l=135u
+XCT   TD     VSS    cap_cmim w=73u l=73u                          $ 8 pF, RC near 32 us at typ
+XTD1  TD     X      VSS    VSS    sg13_hv_nmos w=1u   l=0.5u       $ holds TD at 0 until Iref flows
+XTD2  TD     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
+XWP1  WP     TD     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u         $ NOR of TD and EN_B, long L for the slow ramp
+XWP2  WAKE   EN_B   WP     VDD33  sg13_hv_pmos w=0.3u l=2u
+XWN1  WAKE   TD     VSS    VSS    sg13_hv_nmos w=0.3u l=2u
+XWN2  WAKE   EN_B   VSS    VSS    sg13_hv_nmos w=0.3u l=2u
+
 * enable
 XOFF1 PB1    EN     VDD33  VDD33  sg13_hv_pmos w=2u   l=0.5u
 XOFF2 PB2    EN     VDD33  VDD33  sg13_hv_pmos w=2u   l=0.5u
@@ -44,5 +68,7 @@ XW2   PB2    VSS    cparasitic c=20f
 XW3   NB     VSS    cparasitic c=20f
 XW4   SRC    VSS    cparasitic c=5f
 XW5   X      VSS    cparasitic c=5f
+XW6   TD     VSS    cparasitic c=5f
+XW7   WAKE   VSS    cparasitic c=5f
 
 .ends ambrel_bias

@@ -6,8 +6,8 @@
 .include ambrel_stage1.spice
 .include ambrel_stage2.spice
 
-.subckt ambrel_opamp VDD33 VSS INP INN EN EN_B OUT
-XBIAS    VDD33 VSS EN EN_B PB1 PB2 NB     ambrel_bias
-XSTAGE1  VDD33 VSS INP INN PB1 D2         ambrel_stage1
-XSTAGE2  VDD33 VSS D2 PB2 EN_B OUT        ambrel_stage2
+.subckt ambrel_opamp VDD33 VSS INP INN EN EN_B OUT WAKE
+XBIAS    VDD33 VSS EN EN_B PB1 PB2 NB WAKE  ambrel_bias
+XSTAGE1  VDD33 VSS INP INN PB1 D2            ambrel_stage1
+XSTAGE2  VDD33 VSS D2 PB2 EN_B OUT           ambrel_stage2
 .ends ambrel_opamp

@@ -5,17 +5,20 @@
 .subckt ambrel_stage1 VDD33 VSS INP INN PB1 D2
 
 * tail
-XM5   TAIL   PB1    VDD33  VDD33  sg13_hv_pmos w=80u  l=4u  ng=8   $ 8 x bias unit, 20 uA
+XM5   TAIL   PB1    VDD33  VDD33  sg13_hv_pmos w=40u  l=4u  ng=4   $ 4 x bias unit, 9.5 uA
 
 * input pair
 * The pair sits in its own n-well tied to TAIL, so it has no body effect and
 * supply steps cannot move its thresholds through the well.
-XM1   MIR    INN    TAIL   TAIL   sg13_hv_pmos w=800u l=2u  ng=16  $ wide and weakly inverted for low 1/f
-XM2   D2     INP    TAIL   TAIL   sg13_hv_pmos w=800u l=2u  ng=16
+XM1   MIR    INN    TAIL   TAIL   sg13_hv_pmos w=800u l=4u  ng=16  $ 3200 um^2, offset and 1/f set its area
+XM2   D2     INP    TAIL   TAIL   sg13_hv_pmos w=800u l=4u  ng=16
 
 * mirror
-XM3   MIR    MIR    VSS    VSS    sg13_hv_nmos w=40u  l=10u ng=2   $ long L keeps its noise current low
-XM4   D2     MIR    VSS    VSS    sg13_hv_nmos w=40u  l=10u ng=2   $ Vgs near 0.8 V, equal to stage 2
+* Its Vgs sits 0.1 V above the output device's, which costs under 0.1 mV of
+* offset at a first-stage gain near 2000. Area and gm are set by the offset
+* and by its pole, near 3 GBW.
+XM3   MIR    MIR    VSS    VSS    sg13_hv_nmos w=36u  l=18u ng=2   $ gm/Id near 8, a third of the pair's
+XM4   D2     MIR    VSS    VSS    sg13_hv_nmos w=36u  l=18u ng=2
 
 * wire loads
 XW1   TAIL   VSS    cparasitic c=30f

@@ -5,15 +5,35 @@
 .subckt ambrel_stage2 VDD33 VSS D2 PB2 EN_B OUT
 
 * output devices
-XM6   OUT    D2     VSS    VSS    sg13_hv_nmos w=30u  l=1u  ng=2   $ 60 uA at the mirror's Vgs, no systematic offset
-XM7   OUT    PB2    VDD33  VDD33  sg13_hv_pmos w=120u l=2u  ng=12  $ 12 x bias unit, 60 uA
+* gm6 sets the output pole into the electrode and body, about 240 pF, so it
+* is kept above 2 GBW there.
+XM6   OUT    D2     VSS    VSS    sg13_hv_nmos w=300u l=1u  ng=10  $ 2.6 mS at typ, moderate inversion
+XM7   OUT    PB2    VDD33  VDD33  sg13_hv_pmos w=360u l=2u  ng=36  $ 36 x bias unit, 170 uA
 
 * compensation
-* Rz is near 3.5/gm6 rather than 1/gm6. Its zero then sits below p2 and buys
-* about 20 degrees at fast_hot, where p2/GBW is lowest.
-XRZ   D2     CZ     VSS    rhigh w=1u l=4u                        $ 6k, the bias resistor's rhigh so Rz gm6 holds
-XCCA  CZ     OUT    cap_cmim w=71u l=70u                          $ two halves of 15 pF, the PCell stops at 8 pF
-XCCB  CZ     OUT    cap_cmim w=71u l=70u
+* Rz is sixteen 1 x 4 um units of the bias resistor's rhigh in parallel.
+* Units of 2 um or less left CZ, which has no other DC path, running away
+* to 1e10 V in the operating-point search at fast_hot.
+XRZ00 D2     CZ     VSS    rhigh w=1u l=4u                        $ 5.8k each, 360 ohm near 1/gm6
+XRZ01 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ02 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ03 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ04 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ05 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ06 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ07 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ08 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ09 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ10 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ11 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ12 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ13 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ14 D2     CZ     VSS    rhigh w=1u l=4u
+XRZ15 D2     CZ     VSS    rhigh w=1u l=4u
+XCCA  CZ     OUT    cap_cmim w=75u l=75u                          $ four units of 8.6 pF, 34 pF
+XCCB  CZ     OUT    cap_cmim w=75u l=75u
+XCCC  CZ     OUT    cap_cmim w=75u l=75u
+XCCD  CZ     OUT    cap_cmim w=75u l=75u
 
 * disable
 XCL   D2     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u

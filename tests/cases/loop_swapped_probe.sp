@@ -28,6 +28,7 @@ rd1i  loopi_x  vini  1meg
 rd2i  vini     0     1meg
 
 .include ../../benches/measure/loop_gain.ngs
+.include ../../benches/measure/margin.ngs
 .control
 print loop_pm
 .endc

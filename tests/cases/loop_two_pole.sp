@@ -35,6 +35,7 @@ rd1i  loopi_y  vini  1meg
 rd2i  vini     0     1meg
 
 .include ../../benches/measure/loop_gain.ngs
+.include ../../benches/measure/margin.ngs
 .control
 print loop_ugf loop_pm loop_a0_db
 .endc
