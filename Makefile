@@ -3,17 +3,31 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/ambrel.toml
-BENCHES := function gain follower loop psrr ripple noise startup supply bias_start power_up
+BENCHES := function gain follower loop psrr ripple noise startup supply bias_start power_up rld
 CORNER  := typ
+DRAWN   := ambrel_bias ambrel_stage1 ambrel_stage2
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build typ bench test signoff clean
+OUTSIDE   := benches/outside.toml
+CROSSINGS := x_slow_cold_hv x_fast_hot_lv x_ff_wcs x_ss_bcs
+CROSSED   := power_up bias_start follower loop gain startup rld
+RECORDS   := build/records
+
+.PHONY: all build layout typ bench test signoff mismatch crossings inn-sweep plots clean
 
 all: test
 
-# The cells and benches are netlists that ngspice reads as they are, so
-# there is nothing to compile yet.
-build:
-	@echo "build: nothing to compile, the SPICE netlists are simulated as written"
+# The benches simulate the SPICE netlists as written, so only the layouts
+# are built.
+build: layout
+
+# drawn cells, written by Magic into build/layout
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/rhigh_fix.py
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
+	python3 layout/rhigh_fix.py $@
 
 # whole driver at one corner, nominal devices
 typ:
@@ -25,12 +39,55 @@ typ:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# known-answer cases of the bench measurements
+# known-answer cases of the bench measurements and of layout/rules.py
+# (its layouts are written to build/rules_cases)
 test:
 	python3 tests/run_cases.py
 
 signoff:
 	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# runs outside CI, recorded in doc/
+# ----------------------------------------------------------------------------
+
+# 100 fixed-seed samples: gain error at both extremes, output offset and
+# start-up at typ, and the ladder alone
+mismatch: layout
+	mkdir -p $(RECORDS)
+	for corner in slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) gain --corner $$corner --samples 100 > $(RECORDS)/gain_$$corner.log || exit 1; \
+	  python3 benches/stats.py build/signoff/ambrel.sim.gain/spec/gain/$${corner}_sample_*/run.log \
+	    -- slope_g10 slope_g40 error_g10_pct error_g40_pct > $(RECORDS)/gain_$$corner.txt || exit 1; \
+	done
+	signoff sim $(CONFIG) startup --corner typ --samples 100 > $(RECORDS)/startup_typ.log
+	python3 benches/stats.py build/signoff/ambrel.sim.startup/spec/startup/typ_sample_*/run.log \
+	  -- out_error_final_mv settled settle_us wake_step_mv > $(RECORDS)/startup_typ.txt
+	signoff sim $(OUTSIDE) ladder --corner typ --samples 0 > $(RECORDS)/ladder_nominal.log
+	signoff sim $(OUTSIDE) ladder --corner typ --samples 100 > $(RECORDS)/ladder_typ.log
+	python3 benches/stats.py build/signoff/outside.sim.ladder/spec/ladder/typ_sample_*/run.log \
+	  -- rin_kohm r1_mohm r2_mohm ratio_g10 ratio_g40 > $(RECORDS)/ladder_typ.txt
+	cat $(RECORDS)/*.txt
+
+# each block's shortest benches at the crossings of the ranges
+crossings: layout
+	mkdir -p $(RECORDS)
+	rm -f $(RECORDS)/crossings.log
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSED); do \
+	  signoff sim $(OUTSIDE) $$bench --corner $$corner --samples 0 >> $(RECORDS)/crossings.log 2>&1 || status=1; \
+	done; done; cat $(RECORDS)/crossings.log; exit $$status
+
+# loop margin at -10 against added SUM capacitance, with and without Clead
+inn-sweep: layout
+	mkdir -p $(RECORDS)
+	rm -f $(RECORDS)/inn_sweep.log
+	for corner in typ slow_cold fast_hot; do \
+	  signoff sim $(OUTSIDE) inn_sweep --corner $$corner --samples 0 >> $(RECORDS)/inn_sweep.log 2>&1 || exit 1; \
+	done; cat $(RECORDS)/inn_sweep.log
+
+# pictures of the drawn cells for the datasheet
+plots: layout
+	python3 layout/plot.py $(DRAWN)
 
 clean:
 	rm -rf build

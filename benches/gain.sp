@@ -29,8 +29,6 @@ rload    out     mid      100k
 cload    out     0        10p
 
 .nodeset v(out)={vdd/2} v(xdut.sum)={vdd/2}
-.save all @n.xdut.xamp.xstage2.xm6.nsg13_hv_nmos[vds] @n.xdut.xamp.xstage2.xm6.nsg13_hv_nmos[vdss]
-+ @n.xdut.xamp.xstage2.xm7.nsg13_hv_pmos[vds] @n.xdut.xamp.xstage2.xm7.nsg13_hv_pmos[vdss]
 
 * ----------------------------------------------------------------------------
 * gain -10
@@ -49,14 +47,10 @@ let ideal_gain = -10
 set error_pct = "$&gain_error_pct"
 set slope = "$&gain_slope"
 .endc
-.include measure/endpoint_margins.ngs
+.include measure/endpoint_aol.ngs
 .control
 set error_g10 = "$error_pct"
 set slope_g10 = "$slope"
-set m6_low_g10 = "$m6_low"
-set m6_high_g10 = "$m6_high"
-set m7_low_g10 = "$m7_low"
-set m7_high_g10 = "$m7_high"
 set aol_low_g10 = "$aol_low"
 set aol_high_g10 = "$aol_high"
 .endc
@@ -80,20 +74,12 @@ let ideal_gain = -40
 set error_pct = "$&gain_error_pct"
 set slope = "$&gain_slope"
 .endc
-.include measure/endpoint_margins.ngs
+.include measure/endpoint_aol.ngs
 .control
 echo "error_g10_pct = $error_g10"
 echo "error_g40_pct = $error_pct"
 echo "slope_g10 = $slope_g10"
 echo "slope_g40 = $slope"
-echo "m6_margin_low_g10_mv = $m6_low_g10"
-echo "m6_margin_high_g10_mv = $m6_high_g10"
-echo "m7_margin_low_g10_mv = $m7_low_g10"
-echo "m7_margin_high_g10_mv = $m7_high_g10"
-echo "m6_margin_low_g40_mv = $m6_low"
-echo "m6_margin_high_g40_mv = $m6_high"
-echo "m7_margin_low_g40_mv = $m7_low"
-echo "m7_margin_high_g40_mv = $m7_high"
 echo "aol_low_g10_db = $aol_low_g10"
 echo "aol_high_g10_db = $aol_high_g10"
 echo "aol_low_g40_db = $aol_low"

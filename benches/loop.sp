@@ -53,10 +53,6 @@ cloadi   loopi_y 0        10p
 .control
 op
 print v(loopv_x) v(sumv) v(high) v(on)
-let gm1 = @n.xampv.xstage1.xm2.nsg13_hv_pmos[gm] * 1e6
-let gm6 = @n.xampv.xstage2.xm6.nsg13_hv_nmos[gm] * 1e6
-set gm1_us = "$&gm1"
-set gm6_us = "$&gm6"
 .endc
 .include measure/loop_gain.ngs
 .include measure/margin.ngs
@@ -75,8 +71,6 @@ print v(loopv_x) v(sumv) v(high) v(on)
 .include measure/loop_gain.ngs
 .include measure/margin.ngs
 .control
-echo "gm1_us = $gm1_us"
-echo "gm6_us = $gm6_us"
 echo "gbw_mhz = $gbw_mhz"
 echo "pm_g10_deg = $pm_g10"
 echo "ugf_g10_hz = $ugf_g10"

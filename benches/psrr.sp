@@ -45,5 +45,10 @@ meas ac psrr_1k_db find rejection at=1k
 meas ac psrr_1meg_db find rejection at=1meg
 let signal_db = db(v(outc))
 meas ac signal_gain_db find signal_db at=1k
+
+* the two parts of the 1 MHz figure
+let supply_db = db(v(outs))
+meas ac signal_1meg_db find signal_db at=1meg
+meas ac supply_1meg_db find supply_db at=1meg
 .endc
 .end

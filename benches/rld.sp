@@ -35,15 +35,21 @@ vinja    bufina  bodya    dc 0 ac 1
 ebufa    bufa    0        bufina 0 1
 rcmsa    bufa    cmsa     10k
 
+* Copy B also carries a series resistor at OUT and a pole in the front end,
+* both negligible until the last AC runs alter them.
 rrefb    mid     refb     10k
 xdutb    cmsb refb outb en g40_high vdd33 vdd12 0  ambrel
 ccableb  outb    0        10p
-relecb   outb    bodyb    51k
-celecb   outb    bodyb    47n
+rseriesb outb    elecb    1m
+relecb   elecb   bodyb    51k
+celecb   elecb   bodyb    47n
 cbodyb   bodyb   0        22p
 vinjb    bufinb  bodyb    dc 0 ac 1
 ebufb    bufb    0        bufinb 0 1
-rcmsb    bufb    cmsb     10k
+rpoleb   bufb    poleb    1m
+cpoleb   poleb   0        1p
+epoleb   polebx  0        poleb 0 1
+rcmsb    polebx  cmsb     10k
 ikick    0       bodyb    pulse(0 1u 10u 1n 1n 1u 1)
 
 * ----------------------------------------------------------------------------
@@ -137,6 +143,31 @@ set ugf_g40_220p = "$&loop_ugf"
 .endc
 
 * ----------------------------------------------------------------------------
+* gain -40 with 220 pF: 150 ohm in series at OUT, then a front end whose
+* common-mode path has a pole at 5 MHz
+* ----------------------------------------------------------------------------
+* Neither is judged by a row. They bound the application that the rows
+* cover, because an outside pole below a few MHz eats the loop's margin.
+.control
+alter rseriesb = 150
+ac dec 40 10 1g
+let loop_t = -v(bodyb) / v(bufinb)
+.endc
+.include measure/margin.ngs
+.control
+set pm_series150 = "$&loop_pm"
+alter rseriesb = 1m
+alter rpoleb = 31.83k
+ac dec 40 10 1g
+let loop_t = -v(bodyb) / v(bufinb)
+.endc
+.include measure/margin.ngs
+.control
+set pm_frontend5meg = "$&loop_pm"
+alter rpoleb = 1m
+.endc
+
+* ----------------------------------------------------------------------------
 * kick into the body, gain -40 with 220 pF
 * ----------------------------------------------------------------------------
 * 1 pC moves the body by about 20 uV. A stable loop leaves well under 1 mVpp
@@ -157,6 +188,8 @@ echo "ugf_g10_22p_hz = $ugf_g10_22p"
 echo "ugf_g10_220p_hz = $ugf_g10_220p"
 echo "ugf_g40_22p_hz = $ugf_g40_22p"
 echo "ugf_g40_220p_hz = $ugf_g40_220p"
+echo "pm_series150_deg = $pm_series150"
+echo "pm_frontend5meg_deg = $pm_frontend5meg"
 compose margins values $pm_g10_22p $pm_g10_220p $pm_g40_22p $pm_g40_220p
 let pm_worst_deg = vecmin(margins)
 print pm_worst_deg ring_mvpp kick_mvpp

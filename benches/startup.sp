@@ -33,7 +33,7 @@ cload    out     0        10p
 
 xdut     cms ref out en g40 vdd33 vdd12 0  ambrel
 
-.save v(out) v(vdd33) v(xdut.wake) @n.xdut.xamp.xbias.xn1.nsg13_hv_nmos[ids]
+.save v(out) v(vdd33) v(xdut.wake) v(xdut.xamp.pb1)
 
 * ----------------------------------------------------------------------------
 * case 1, load returned to VDD33/2
@@ -45,10 +45,12 @@ let settle_signal = v(out)
 let settle_target = v(vdd33) / 2
 let settle_band = 0.01 * v(vdd33) / 2
 meas tran out_at_10us find v(out) at=10u
-let iref = @n.xdut.xamp.xbias.xn1.nsg13_hv_nmos[ids]
-meas tran iref_final find iref at=100u
-let iref_share = iref / iref_final
-meas tran bias_95 when iref_share=0.95 cross=last
+* The tail's gate drive stands for the bias, because PB1 stays a net
+* between cells when the bias is drawn.
+let drive = v(vdd33) - v(xdut.xamp.pb1)
+meas tran drive_final find drive at=100u
+let drive_share = drive / drive_final
+meas tran bias_95 when drive_share=0.95 cross=last
 meas tran out_final find v(out) at=100u
 
 * WAKE's fall, and the step it leaves at OUT once the gain is -40

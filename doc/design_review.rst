@@ -6,14 +6,14 @@
 Ambrel design review
 ====================
 
-1 Findings
-==========
+1 First round, the plan
+=======================
 
-The plan was reviewed before any design work by readers who had no part in it.
-The table below gives each finding with its failing case, its severity, the fix
-in the design and the run that covers it. A finding marked *open* in the last
-column waits for the corner and layout work. Figures in the fix column come
-from ``signoff run signoff/ambrel.toml`` on the schematic, as made by
+The plan was reviewed before any design work by readers who had no part in
+it. The table below gives each finding with its failing case, its severity,
+the fix as it stands in the design and the run that covers it. Unless a row
+says otherwise, figures come from ``signoff run signoff/ambrel.toml`` with
+the bias generator and both stages drawn and extracted, as made by
 ``.ci/run``.
 
 .. list-table::
@@ -31,61 +31,66 @@ from ``signoff run signoff/ambrel.toml`` on the schematic, as made by
        follower margin falls to 47 to 54 degrees at fast_hot.
      - serious
      - The bias core runs near weak inversion, so Iref is n UT ln(4)/R and the
-       pair, fed from it, has gm1 near Iref/(n UT), which follows 1/R. From
-       slow_cold to fast_hot GBW moves 1.38 to 3.56 MHz, and gm6/gm1 falls
-       only from 2.9 to 2.5.
-     - follower and loop benches at all three corners in CI, printing gm1, gm6
-       and GBW.
+       pair, fed from it, has gm1 near Iref/(n UT), which follows 1/R. GBW
+       now spans 0.29 to 0.73 MHz from slow_cold to fast_hot.
+     - follower bench at every corner in CI, printing gm1, gm6 and GBW from
+       stage probes that read only nets between cells.
    * - R2
      - At fast_hot and gain -10, 4 pF of C(INN) against 62.5 kOhm puts a pole
        near crossover and the loop margin reads 52 degrees.
      - serious
-     - The pair is sized to 800/2 um, and a 197 fF cap_cmim Clead sits across
-       R1 (R1 Clead = 100 kOhm x 2 pF).
-     - loop bench at every corner in CI. The sweep of C(INN) with and without
-       Clead is *open*.
+     - A 0.6 pF Clead across R1, and GBW lowered for the right-leg loop. The
+       pair grew to 3200 um^2 a device for the offset, so C(INN) is near
+       3.5 pF.
+     - loop bench at every corner in CI (79.2 degrees at -10, fast_hot), and
+       ``make inn-sweep``: at fast_hot the margin at -10 falls from 79.2 to
+       74.3 degrees with 4 pF added to SUM, and to 66.8 degrees with Clead
+       removed as well.
    * - R3
      - A low-noise mirror has its pole near GBW, which the margin budget left
        out.
      - serious
-     - The mirror is 40/10 um at 10 uA, which keeps its noise current low. Its
-       pole, estimated from gate capacitance, sits near 2.5 GBW, and Rz
-       places a zero below p2.
-     - follower bench and noise bench at every corner in CI. The AC probe of
-       the mirror pole is *open*.
+     - The mirror is 44/18 um at 7 uA a side, with its pole at 3.3 GBW at
+       fast_hot. The stage 1 configuration holds the pole over gm1 to the
+       figure that keeps 3 GBW with Cc at its bcs low.
+     - follower bench's stage 1 probe at every corner in CI (2.36 MHz at
+       fast_hot, extracted), and the row mirror_pole of
+       ``signoff/ambrel_stage1.toml``.
    * - R4
      - A minimum-width Rin has sigma(gain) near 1.2 %, and each rhigh shifts by
        its own sigma in the mismatch library, so the worst of ten samples
        reaches -6.9 %.
      - serious
-     - One rhigh width (1 um) everywhere, Rin as four 360 kOhm strings
-       (974 um^2), R1 and R2 centred 1.2 % high.
-     - gain rows with ten samples at every corner in CI. The 100-sample run of
-       the ladder is *open*.
+     - One rhigh width (1 um) everywhere, Rin as eight strings and R1 as two,
+       segments centred between slow_cold and fast_hot.
+     - gain rows with ten samples at every corner in CI, and ``make
+       mismatch``, which runs the ladder alone on 100 samples.
    * - R5
      - Doubled overdrive at fast_hot takes the output devices out of saturation
        at the endpoints, and the slope error reaches 5.2 %.
      - serious
-     - Both output devices keep at least 95 mV of margin at the endpoints at
-       fast_hot, and the open-loop gain there stays above 86 dB.
-     - gain bench at every corner in CI, printing open-loop gain and the
-       margin of both output devices at each endpoint.
+     - Stage 2 runs in moderate inversion, and the open-loop gain at both
+       endpoints stays above 97 dB at fast_hot.
+     - gain bench at every corner in CI, printing the open-loop gain at each
+       endpoint. The saturation margins of the output devices were read from
+       device probes, which extraction removes.
    * - R6
      - With the load returned to mid-rail a dead driver passes the start-up
        row by itself.
      - serious
      - A second case returns the load 100 mV below mid-rail, and the figure is
        the later of the two cases.
-     - start-up bench at every corner in CI, and the planted fault that removes
-       the start-up device.
+     - start-up bench at every corner in CI, and the planted fault that leaves
+       the start-up device out of the drawn bias.
    * - R7
      - The start-up budget left out the ramp and the slow_cold GBW, and the
        output PMOS could kick OUT while D2 is clamped.
      - serious
      - Only PB1 is pulled by the start-up device. PB2 follows through the core,
-       after the D2 clamp has been released by EN.
-     - start-up bench at slow_cold in CI, printing the bias 95 % time and the
-       output error at 10 us.
+       after the D2 clamp has been released by EN. Start-up now settles at
+       gain -10 while WAKE is high (R15).
+     - start-up bench at slow_cold in CI, printing the bias 95 % time (read
+       from the tail's gate drive) and the output error at 10 us.
    * - R8
      - With VDD12 absent nothing sets the shifters' latches, so the driver can
        enable with the core off.
@@ -96,6 +101,139 @@ from ``signoff run signoff/ambrel.toml`` on the schematic, as made by
    * - R9
      - Random offset times 41 can leave the 15 mV band of the start-up row.
      - moderate
-     - Start-up under mismatch is a project row at typ, as a yield over ten
-       samples.
-     - start-up bench with ten mismatch samples at typ in CI.
+     - Start-up under mismatch is a project row at typ, as a yield (R13).
+     - start-up bench with 30 mismatch samples at typ in CI.
+
+2 Second round, the landed circuit
+==================================
+
+The landed circuit was read as a design review reads it, and the revised
+plan was given to one reader who had no part in it. The table below gives
+these findings with the fix and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - In the right-leg loop (51 kOhm || 47 nF electrode, body 200 pF,
+       unity buffer into CMS's 10 kOhm) the landed driver oscillates near
+       0.4 MHz.
+     - serious
+     - GBW lowered, gm6 raised, CARM of 9.6 pF across Rin and the wake-up
+       hold (R15). The worst of the four loop cases reads 50.9 degrees at
+       fast_hot.
+     - rld bench at every corner in CI with three project rows: the loop
+       margin, the follower into 230 pF (55.0 degrees at fast_hot) and the
+       ring after a kick into the body (0.0004 mVpp).
+   * - R11
+     - Rz gm6 was 3.4 where the specification places Rz near 1/gm6.
+     - moderate
+     - Rz is sixteen rhigh units of the bias resistor's width, and gm6 was
+       raised before Rz was moved (R16). Rz gm6 reads 1.02 at typ, 1.04 at
+       slow_cold and 0.96 at fast_hot.
+     - follower bench at every corner in CI, and the row rz_gm6 of
+       ``signoff/ambrel_stage2.toml``.
+   * - R12
+     - The worst of ten gain-error samples was 4.60 % at slow_cold, so a
+       3-sigma part read about 5.2 %.
+     - serious
+     - Rin and R1 areas doubled, segments centred (attempts in
+       ``doc/attempts``).
+     - ``make mismatch``: worst of 100 samples 4.41 % at slow_cold (-10) and
+       4.27 % at fast_hot (-40).
+   * - R13
+     - The start-up yield of 1.0 held on its seed set only, with an output
+       offset sigma near 12 mV.
+     - serious
+     - The pair at 3200 um^2 a device, the tail and Cc raised together so the
+       mirror's share falls, and the yield row on 30 samples.
+     - start-up bench with 30 samples at typ in CI, and ``make mismatch``
+       for the offset sigma over 100 samples (``doc/mismatch.rst``).
+   * - R14
+     - A shorted electrode draws 4.4 mA from VDD33 and 0.08 mA into VSS.
+     - moderate
+     - Both currents are printed as datasheet figures. With the stronger
+       output stage they are now 45.8 mA and 0.21 mA at typ, so the
+       datasheet's series resistor matters more.
+     - supply bench at every corner in CI, which ends with both shorts.
+   * - R15
+     - With start-up resting on GBW the right-leg loop cannot hold within the
+       current limit.
+     - serious
+     - WAKE from the bias cell, from EN until an rhigh and cap_cmim timer has
+       run after Iref is up, holds the gain switch closed. WAKE falls at
+       34.8 us at slow_cold, and start-up reads 33.0 us there.
+     - start-up bench at every corner in CI, printing WAKE's fall and OUT's
+       step at it.
+   * - R16
+     - Moving Rz to 1/gm6 on the landed amplifier drops the follower margin at
+       fast_hot to about 43 degrees.
+     - serious
+     - gm6/gm1 raised first (17.5 at fast_hot), then Rz moved.
+     - follower bench at fast_hot in CI (68.5 degrees).
+   * - R17
+     - The 22 pF body case is worst at fast_hot, not at slow_cold.
+     - moderate
+     - Both body values are held at every corner.
+     - rld bench at every corner in CI.
+   * - R18
+     - Clead, the arm capacitor and the SUM route stay undrawn, so C(SUM) is
+       never extracted.
+     - moderate
+     - The SUM wire carries a 30 fF estimate for about 200 um of route,
+       written beside it in the ladder, and the sweep below brackets it.
+     - rld and loop benches with the estimate, and ``make inn-sweep``.
+
+3 Third round, the redesign
+===========================
+
+The changes of this round were given, with the measured figures of the
+driver with its core extracted, to one reader who had no part in them. The
+table below gives the findings and what was decided.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - decision
+     - covered by
+   * - R19
+     - The right-leg rows hold with only the electrode between OUT and the
+       body. 150 Ohm in series with 220 pF of body leaves about 45 degrees at
+       fast_hot, and a 72 kOhm patient resistor about 7 degrees.
+     - serious
+     - The application is bounded. A loop that tolerates tens of kOhm in
+       series must cross below a few kHz, which costs about 15 % of the 50 Hz
+       gain that the function row holds to 5 %. The datasheet states the
+       bound.
+     - rld bench at every corner in CI, printing the margin with 150 Ohm in
+       series at OUT: 46.0 degrees at fast_hot.
+   * - R20
+     - The bench's front end is an ideal buffer. A common-mode path with a
+       1 MHz pole leaves about 27 degrees at fast_hot.
+     - serious
+     - The datasheet states the least common-mode path bandwidth, 5 MHz.
+     - rld bench at every corner in CI, printing the margin with a 5 MHz pole
+       in the front end: 45.5 degrees at fast_hot.
+   * - R21
+     - A short to VDD33 draws 45.8 mA at typ, limited only by the output
+       device once the series resistance is bounded.
+     - moderate
+     - An output current limit stays the later mode of R14. The datasheet
+       gives both short currents.
+     - supply bench at every corner in CI.
+   * - R22
+     - The plan gave Rin as 1950 um^2, half what eight strings of the unit
+       width take.
+     - minor
+     - The plan and the ladder's comment now give about 3900 um^2.
+     -

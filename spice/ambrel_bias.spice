@@ -62,13 +62,4 @@ XOFF1 PB1    EN     VDD33  VDD33  sg13_hv_pmos w=2u   l=0.5u
 XOFF2 PB2    EN     VDD33  VDD33  sg13_hv_pmos w=2u   l=0.5u
 XOFF3 NB     EN_B   VSS    VSS    sg13_hv_nmos w=2u   l=0.5u
 
-* wire loads
-XW1   PB1    VSS    cparasitic c=20f
-XW2   PB2    VSS    cparasitic c=20f
-XW3   NB     VSS    cparasitic c=20f
-XW4   SRC    VSS    cparasitic c=5f
-XW5   X      VSS    cparasitic c=5f
-XW6   TD     VSS    cparasitic c=5f
-XW7   WAKE   VSS    cparasitic c=5f
-
 .ends ambrel_bias

@@ -10,8 +10,8 @@
 
 * 1360 ohm/sq over 0.92 um effective width gives 1478 ohm per um of length,
 * and the two heads add 160 ohm per instance. Lengths below include both.
-* Eight strings of two segments give Rin about 1950 um^2, so its mismatch
-* stays near 0.08 %.
+* Eight strings of two segments give Rin about 3900 um^2, so its mismatch
+* stays near 0.09 %.
 XRIN1A  CMS    RIN1   VSS  rhigh  w=1u  l=243.42u   $ 360k segment, two a string
 XRIN1B  RIN1   SUM    VSS  rhigh  w=1u  l=243.42u
 XRIN2A  CMS    RIN2   VSS  rhigh  w=1u  l=243.42u

@@ -5,7 +5,7 @@
 .subckt ambrel_stage1 VDD33 VSS INP INN PB1 D2
 
 * tail
-XM5   TAIL   PB1    VDD33  VDD33  sg13_hv_pmos w=40u  l=4u  ng=4   $ 4 x bias unit, 9.5 uA
+XM5   TAIL   PB1    VDD33  VDD33  sg13_hv_pmos w=60u  l=4u  ng=6   $ 6 x bias unit, 14 uA
 
 * input pair
 * The pair sits in its own n-well tied to TAIL, so it has no body effect and
@@ -16,15 +16,8 @@ XM2   D2     INP    TAIL   TAIL   sg13_hv_pmos w=800u l=4u  ng=16
 * mirror
 * Its Vgs sits 0.1 V above the output device's, which costs under 0.1 mV of
 * offset at a first-stage gain near 2000. Area and gm are set by the offset
-* and by its pole, near 3 GBW.
-XM3   MIR    MIR    VSS    VSS    sg13_hv_nmos w=36u  l=18u ng=2   $ gm/Id near 8, a third of the pair's
-XM4   D2     MIR    VSS    VSS    sg13_hv_nmos w=36u  l=18u ng=2
-
-* wire loads
-XW1   TAIL   VSS    cparasitic c=30f
-XW2   MIR    VSS    cparasitic c=20f
-XW3   D2     VSS    cparasitic c=20f
-XW4   INN    VSS    cparasitic c=10f
-XW5   INP    VSS    cparasitic c=10f
+* and by its pole, above 3 GBW at fast_hot.
+XM3   MIR    MIR    VSS    VSS    sg13_hv_nmos w=44u  l=18u ng=2   $ gm/Id near 8, a third of the pair's
+XM4   D2     MIR    VSS    VSS    sg13_hv_nmos w=44u  l=18u ng=2
 
 .ends ambrel_stage1

@@ -3,5 +3,21 @@
 .. ---------------------------------------------------------------------------
 
 Each file here records one row's failed attempts: what was tried, the figure
-it gave and why it missed. No row of the specification has a failed attempt
-on record yet.
+it gave and why it missed. The rows below were met after the attempts they
+list, so none of them is out of reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - failed attempts
+     - state
+   * - rld_margin
+     - 2
+     - met
+   * - rld_follower
+     - 1
+     - met
+   * - gain_error_g10
+     - 1
+     - met

@@ -1,0 +1,116 @@
+* Ambrel SUM capacitance sweep
+* ----------------------------------------------------------------------------
+* inn_sweep.sp    loop margin at -10 against added C(SUM), with and without Clead
+* ----------------------------------------------------------------------------
+
+.include ../spice/ambrel_opamp.spice
+.include ../spice/ambrel_ladder.spice
+.include ../spice/ambrel_ls.spice
+.param vdd=3.3 vdd12=1.2 gsel=0
+
+* ----------------------------------------------------------------------------
+* supplies, pins and sources
+* ----------------------------------------------------------------------------
+vsupply  vdd33   0        {vdd}
+vcore    vdd12   0        {vdd12}
+ven      en_in   0        {vdd12}
+rensrc   en_in   en       1k
+vgain    g40_in  0        {gsel*vdd12}
+rg40src  g40_in  g40      1k
+vmid     mid     0        {vdd/2}
+
+* The top cell's instances are repeated here, with the probe between the
+* amplifier's output (x) and the ladder and load (y).
+xshiften   vdd12 vdd33 0 en  on   on_b    ambrel_ls
+xshiftg40  vdd12 vdd33 0 g40 high high_b  ambrel_ls
+
+* ----------------------------------------------------------------------------
+* copy V, voltage injection
+* ----------------------------------------------------------------------------
+rrefv    mid     refv     10k
+rcmsv    mid     cmsv     10k
+xampv    vdd33 0 refv sumv on on_b loopv_x wakev      ambrel_opamp
+xladv    cmsv sumv loopv_y high high_b wakev vdd33 0  ambrel_ladder
+vloopv   loopv_y loopv_x  dc 0 ac 1
+rloadv   loopv_y mid      100k
+cloadv   loopv_y 0        10p
+cextrav  sumv    0        1f
+
+* ----------------------------------------------------------------------------
+* copy I, current injection
+* ----------------------------------------------------------------------------
+rrefi    mid     refi     10k
+rcmsi    mid     cmsi     10k
+xampi    vdd33 0 refi sumi on on_b loopi_x wakei      ambrel_opamp
+xladi    cmsi sumi loopi_y high high_b wakei vdd33 0  ambrel_ladder
+vloopi   loopi_y loopi_x  dc 0
+iloopi   0       loopi_x  dc 0 ac 1
+rloadi   loopi_y mid      100k
+cloadi   loopi_y 0        10p
+cextrai  sumi    0        1f
+
+* ----------------------------------------------------------------------------
+* gain -10, added capacitance 0, 2 and 4 pF, Clead in place and then
+* shrunk to nothing
+* ----------------------------------------------------------------------------
+.control
+op
+print v(loopv_x) v(sumv) v(high) v(on)
+.endc
+.control
+alter cextrav c = 1f
+alter cextrai c = 1f
+.endc
+.include measure/loop_gain.ngs
+.include measure/margin.ngs
+.control
+echo "pm_lead_0p_deg = $&loop_pm"
+.endc
+.control
+alter cextrav c = 2p
+alter cextrai c = 2p
+.endc
+.include measure/loop_gain.ngs
+.include measure/margin.ngs
+.control
+echo "pm_lead_2p_deg = $&loop_pm"
+.endc
+.control
+alter cextrav c = 4p
+alter cextrai c = 4p
+.endc
+.include measure/loop_gain.ngs
+.include measure/margin.ngs
+.control
+echo "pm_lead_4p_deg = $&loop_pm"
+.endc
+.control
+alter c.xladv.xclead.c1 w=1e-9 l=1e-9
+alter c.xladi.xclead.c1 w=1e-9 l=1e-9
+alter cextrav c = 1f
+alter cextrai c = 1f
+.endc
+.include measure/loop_gain.ngs
+.include measure/margin.ngs
+.control
+echo "pm_nolead_0p_deg = $&loop_pm"
+.endc
+.control
+alter cextrav c = 2p
+alter cextrai c = 2p
+.endc
+.include measure/loop_gain.ngs
+.include measure/margin.ngs
+.control
+echo "pm_nolead_2p_deg = $&loop_pm"
+.endc
+.control
+alter cextrav c = 4p
+alter cextrai c = 4p
+.endc
+.include measure/loop_gain.ngs
+.include measure/margin.ngs
+.control
+echo "pm_nolead_4p_deg = $&loop_pm"
+.endc
+.end
