@@ -53,9 +53,9 @@ the bias generator and both stages drawn and extracted, as made by
      - The mirror is 44/18 um at 7 uA a side, with its pole at 3.3 GBW at
        fast_hot. The stage 1 configuration holds the pole over gm1 to the
        figure that keeps 3 GBW with Cc at its bcs low.
-     - follower bench's stage 1 probe at every corner in CI (2.36 MHz at
-       fast_hot, extracted), and the row mirror_pole of
-       ``signoff/ambrel_stage1.toml``.
+     - the stage 1 probe of the follower bench at every corner in CI
+       (2.36 MHz at fast_hot, extracted), and the row mirror_pole of
+       ``signoff/ambrel_stage1.toml`` on its stages bench.
    * - R4
      - A minimum-width Rin has sigma(gain) near 1.2 %, and each rhigh shifts by
        its own sigma in the mismatch library, so the worst of ten samples
@@ -138,7 +138,7 @@ these findings with the fix and the run that covers each.
        raised before Rz was moved (R16). Rz gm6 reads 1.02 at typ, 1.04 at
        slow_cold and 0.96 at fast_hot.
      - follower bench at every corner in CI, and the row rz_gm6 of
-       ``signoff/ambrel_stage2.toml``.
+       ``signoff/ambrel_stage2.toml`` on its stages bench.
    * - R12
      - The worst of ten gain-error samples was 4.60 % at slow_cold, so a
        3-sigma part read about 5.2 %.

@@ -6,8 +6,9 @@
 Ambrel design failures
 ======================
 
-Each entry gives what failed, the cause and the fix. Every figure is from a
-schematic simulation, and each entry names its run.
+Each entry gives what failed, the cause and the fix, and names its run.
+Figures are from the schematic unless the entry says that the bias
+generator and both stages were extracted.
 
 1 Follower margin at fast_hot
 =============================
@@ -72,8 +73,9 @@ After the redesign ``signoff run`` read 5.09 % at slow_cold, sample 8, at
 -10. The ladder's mismatch sigma was 0.33 % at -10 over 40 samples, set by
 R1 and Rin. R1 became two parallel strings and Rin eight, which doubles
 both areas, and the segments were shortened 0.23 % to centre the error
-between slow_cold and fast_hot. ``make mismatch`` then reads a worst of
-4.41 % at slow_cold over 100 samples, with sigma 0.13 %.
+between slow_cold and fast_hot. ``make mismatch``, with the bias generator
+and both stages extracted, then reads a worst of 4.41 % at slow_cold over
+100 samples, with sigma 0.13 %.
 
 7 Device probes lost in the extracted cells
 ===========================================

@@ -63,11 +63,11 @@ added, so the unextracted SUM route, estimated at 30 fF, cannot move the row.
 2 Mirror pole
 =============
 
-The follower bench probes stage 1 between sources: D2 held by a source at
-the voltage where the stage passes no current, INN at mid-rail and INP
-driven. Its transconductance falls from gm1 to gm1/2 through the mirror's
+The stage probes, which run inside the follower bench and alone in the
+stages bench, hold stage 1 between sources: D2 on a source at the voltage
+where the stage passes no current, INN at mid-rail and INP driven. Its transconductance falls from gm1 to gm1/2 through the mirror's
 pole-zero pair, and the pole is where it reads 0.79 of its low-frequency
-value. The table below gives the probe from ``signoff run
+value. The table below gives the stages bench of ``signoff run
 signoff/ambrel_stage1.toml``, with stage 1 drawn and extracted, against GBW
 from gm1 and the capacitance that the stage 2 probe reads at D2.
 
