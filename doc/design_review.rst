@@ -135,8 +135,8 @@ these findings with the fix and the run that covers each.
      - Rz gm6 was 3.4 where the specification places Rz near 1/gm6.
      - moderate
      - Rz is sixteen rhigh units of the bias resistor's width, and gm6 was
-       raised before Rz was moved (R16). Rz gm6 reads 1.02 at typ, 1.04 at
-       slow_cold and 0.96 at fast_hot.
+       raised before Rz was moved (R16). Rz gm6 reads 1.01 at typ, 1.04 at
+       slow_cold and 0.94 at fast_hot.
      - follower bench at every corner in CI, and the row rz_gm6 of
        ``signoff/ambrel_stage2.toml`` on its stages bench.
    * - R12

@@ -85,7 +85,7 @@ an LVS match, and one row on the extracted cell at the three corners. The cells 
 |---|---|---|---|---|
 | ambrel_bias | 136 x 156 um | 1:4 core in one row, centred on XN1, with dummies | bias start-up at most 20 us | 10.1 us, slow_cold |
 | ambrel_stage1 | 82 x 154 um | pair in two rows, ABBA cross-coupled, dummies, one n-well on TAIL; mirror interdigitated | mirror pole over gm1 at least 10.3 MHz/mS | 11.1 MHz/mS, fast_hot |
-| ambrel_stage2 | 153 x 280 um | M6 and M7 as fingers of one unit, six 75 x 75 um Cc units, Rz as 16 rhigh units | Rz gm6 within 0.7 to 1.5 | 0.96 to 1.04 |
+| ambrel_stage2 | 153 x 280 um | M6 and M7 as fingers of one unit, six 75 x 75 um Cc units, Rz as 16 rhigh units | Rz gm6 within 0.7 to 1.5 | 0.94 to 1.04 |
 
 ## 2 Pins
 
