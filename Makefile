@@ -12,8 +12,9 @@ OUTSIDE   := benches/outside.toml
 CROSSINGS := x_slow_cold_hv x_fast_hot_lv x_ff_wcs x_ss_bcs
 CROSSED   := power_up bias_start follower loop gain startup rld
 RECORDS   := build/records
+CURVED    := loop startup noise rld
 
-.PHONY: all build layout typ bench test signoff mismatch crossings inn-sweep plots clean
+.PHONY: all build layout typ bench test signoff mismatch crossings inn-sweep ecg plots curves clean
 
 all: test
 
@@ -85,9 +86,24 @@ inn-sweep: layout
 	  signoff sim $(OUTSIDE) inn_sweep --corner $$corner --samples 0 >> $(RECORDS)/inn_sweep.log 2>&1 || exit 1; \
 	done; cat $(RECORDS)/inn_sweep.log
 
+# one second of ECG common mode on the model, parameterised at typ by the
+# model bench
+ECG_PARAMETERS := build/signoff/ambrel.sim.model/spec/model/typ
+
+ecg: layout
+	signoff sim $(CONFIG) model --corner typ
+	python3 model/ecg.py $(ECG_PARAMETERS) build/ecg
+
 # pictures of the drawn cells for the datasheet
 plots: layout
 	python3 layout/plot.py $(DRAWN)
+
+# typical curves for the datasheet, from nominal runs at typ
+curves: layout
+	for bench in $(CURVED); do \
+	  signoff sim $(CONFIG) $$bench --corner typ --samples 0 || exit 1; \
+	done
+	python3 doc/curves.py $(CURVED:%=build/signoff/ambrel.sim.%/spec) doc
 
 clean:
 	rm -rf build

@@ -28,6 +28,14 @@ let r2_mohm = r2 / 1e6
 let ratio_g40 = (r1 + r2) / (10e3 + rin)
 print rin_kohm r1_mohm r2_mohm ratio_g40
 set ratio_g40 = "$&ratio_g40"
+set rin_ohm = "$&rin"
+
+* arm capacitor: the current that CMS drives into SUM, less Rin's part
+alter vcms ac = 1
+ac lin 1 100k 100k
+let arm_admittance = i(vsum) - 1 / $rin_ohm
+let carm_pf = imag(arm_admittance) / (2 * pi * 100e3) * 1e12
+print carm_pf
 
 * gain -10, switch closed across R2
 alterparam gsel=0

@@ -76,5 +76,10 @@ echo "pm_g10_deg = $pm_g10"
 echo "ugf_g10_hz = $ugf_g10"
 echo "pm_g40_deg = $&loop_pm"
 echo "ugf_g40_hz = $&loop_ugf"
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_g40.txt loop_db loop_ph
 .endc
 .end

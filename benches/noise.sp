@@ -39,6 +39,14 @@ noise v(out) vcms dec 20 0.5 150
 let vn_uvrms = inoise_total * 1e6
 print vn_uvrms
 
+* curve for the datasheet
+* The density is in the spectrum plot, made just before the total's.
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
+setplot next
+
 * resistor noise check
 * With no current the rhigh makes thermal noise alone, so its density over
 * 1 kHz to 10 kHz must be 4kTR. A silent model would read near 0.

@@ -96,6 +96,11 @@ venoff   en_off  0        0
 op
 print v(outa) v(bodya) v(xduta.sum) v(xduta.wake) v(xduta.high)
 print v(outb) v(bodyb) v(xdutb.sum) v(xdutb.wake) v(xdutb.high) v(loopv_x)
+
+* The operating point can land with WAKE high on some netlists, which would
+* judge the -40 copies at -10, so the copies with WAKE high are counted.
+let wake_high_copies = (v(xduta.wake) gt v(vdd33) / 2) + (v(xdutb.wake) gt v(vdd33) / 2) + (v(xdutm.wake) gt v(vdd33) / 2)
+print wake_high_copies
 .endc
 .include measure/loop_gain.ngs
 .include measure/margin.ngs
@@ -128,6 +133,12 @@ alter cbodyp c = 220p
 ac dec 40 10 1g
 let reduction = db(v(bodyp) / v(bodym))
 meas ac cm50_db find reduction at=50
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata rld_reduction.txt reduction
+
 let loop_t = -v(bodya) / v(bufina)
 .endc
 .include measure/margin.ngs

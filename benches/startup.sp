@@ -41,6 +41,12 @@ xdut     cms ref out en g40 vdd33 vdd12 0  ambrel
 .control
 set settle_worst = 0
 tran 5n 100u 0 20n
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(out) v(vdd33) v(xdut.wake)
+
 let settle_signal = v(out)
 let settle_target = v(vdd33) / 2
 let settle_band = 0.01 * v(vdd33) / 2

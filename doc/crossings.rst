@@ -55,8 +55,9 @@ and extracted and the ladder and shifters as schematics.
 =========
 
 Every row that these benches print is met at every crossing, so no block was
-mended and no case became a row of its own. The table below gives the
-figures nearest their limits.
+mended and no case became a row of its own. The run recorded here was made
+after the supply-tracking capacitors were added to the bias generator. The
+table below gives the figures nearest their limits.
 
 .. list-table::
    :header-rows: 1
@@ -69,22 +70,22 @@ figures nearest their limits.
      - x_ss_bcs
    * - enable with VDD12 absent
      - at most 10 %
-     - 0.017 %
+     - 0.009 %
      - 0.002 %
      - 0.006 %
-     - 0.014 %
+     - 0.012 %
    * - inverted enable, same run
      - at least 90 %
-     - 99.76 %
+     - 99.78 %
      - 99.96 %
-     - 99.79 %
+     - 99.86 %
      - 99.74 %
    * - bias start-up
      - at most 20 us
      - 10.1 us
-     - 5.0 us
      - 6.1 us
-     - 5.9 us
+     - 7.2 us
+     - 6.6 us
    * - reference current
      - at least 1 uA
      - 1.44 uA
@@ -94,9 +95,9 @@ figures nearest their limits.
    * - follower into 10 pF
      - at least 55 deg
      - 78.7 deg
-     - 68.6 deg
-     - 78.0 deg
-     - 70.6 deg
+     - 68.7 deg
+     - 78.1 deg
+     - 70.7 deg
    * - loop at -10
      - at least 55 deg
      - 81.7 deg
@@ -123,20 +124,20 @@ figures nearest their limits.
      - 2.30 %
    * - start-up
      - at most 50 us
-     - 32.3 us
-     - 15.8 us
-     - 29.2 us
-     - 17.4 us
+     - 32.7 us
+     - 15.6 us
+     - 29.4 us
+     - 17.1 us
    * - right-leg loop, worst case
      - at least 45 deg
-     - 64.1 deg
+     - 64.2 deg
      - 50.8 deg
-     - 63.3 deg
+     - 63.4 deg
      - 52.8 deg
    * - follower into 230 pF
      - at least 45 deg
-     - 67.8 deg
-     - 54.9 deg
+     - 67.9 deg
+     - 55.0 deg
      - 67.4 deg
      - 56.8 deg
 

@@ -237,3 +237,146 @@ table below gives the findings and what was decided.
      - minor
      - The plan and the ladder's comment now give about 3900 um^2.
      -
+
+4 Fourth round, the model
+=========================
+
+Section 8 of the plan, with the model's structure and its parameter runs,
+was given with the specification to one reader who had no part in it. The
+reader worked by hand and ran nothing. The table below gives the findings
+and what was decided.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - decision
+     - covered by
+   * - M1
+     - The model's amplifier had an ideal voltage output, so in the
+       right-leg loop it left out the output pole gm6 over 230 pF, near the
+       crossover, and overstated the loop's margin by tens of degrees.
+     - serious
+     - The model drives OUT as a source behind 1/gm6 from the stage probes,
+       so the load's pole is in its loop. The mirror's pole and zero stay
+       out, so the model's loop is better damped than the transistors'. The
+       loop's margin is held on the transistors only, and the datasheet
+       says so.
+     - rld bench at every corner in CI
+   * - M2
+     - The 100 mV step at -40 crosses near 10 kHz, so it cannot see the
+       parameters that set the right-leg loop near 0.4 MHz.
+     - serious
+     - Holds, and no second comparison was added. The reader's estimate
+       that the arm network moves the step by 1.5 % took C(SUM) as 2 pF
+       alone. The 9.6 pF arm capacitor across Rin puts a pole near 184 kHz,
+       and the model bench at typ measured 11.2 % without the arm network
+       and 2.9 % with it.
+     - model bench at every corner; datasheet, model section
+   * - M3
+     - The 10 kOhm source against C(SUM) is a mode near 20 ns, which a
+       forward step of 50 ns makes diverge, and each step of delay between
+       model and testbench costs phase in the right-leg loop.
+     - moderate
+     - The arm and the OUT and body nodes are solved by backward Euler,
+       so no mode diverges. One step of delay stays between the model and
+       its testbench, about 8 degrees at the 0.43 MHz crossover at typ with
+       the ECG run's 50 ns step. The step comparison runs at 10 ns.
+     - model_case tests of the model's first-order step and its limits
+   * - M4
+     - The startup bench times the bias from the start of a 10 us supply
+       ramp, so the model's wake-up is wrong for EN rising on a steady
+       supply, and the model's wake-up is never compared.
+     - moderate
+     - Holds. The model now takes the bias start and the WAKE hold from a
+       new enable bench, with EN rising on a steady supply, as the ECG run
+       and a duty-cycled user raise it. The model's wake-up is still not
+       compared with the transistors.
+     - enable bench at every corner in CI
+   * - M5
+     - Whether the R2 fault is caught depends on the segment size.
+     - minor
+     - The fault removes one of twelve segments of R2 (6.3 % of R1 and R2).
+       It fails model_gain at typ and fast_hot and not at slow_cold, and one
+       failing corner catches it.
+     - the fault in signoff/ambrel.toml
+   * - M6
+     - make ecg had no defined inputs, corner, figures or trace size.
+     - moderate
+     - make ecg runs the model bench at typ through signoff, then the model.
+       It prints its figures and writes a trace every 20 us under build/.
+       The run is recorded in doc/ecg.rst.
+     - make ecg
+   * - M7
+     - The 20 MHz ripple is only a band added at OUT, taken into the ripple
+       bench's 10 pF load, and no rectified shift of OUT's mean is carried.
+     - minor
+     - Holds. The datasheet quotes the band into the ripple bench's load,
+       and the model carries no mean shift.
+     - datasheet, model section
+   * - M8
+     - The ladder and slew benches were not in the bench table, and C(SUM)
+       from the stage probes misses the ladder's share at SUM.
+     - minor
+     - The bench table lists the ladder, slew and step benches. The
+       ladder's share, near 0.3 pF against 3.5 pF of pair, is left out.
+     -
+   * - M9
+     - Slew and limits come from the 10 pF and 100 kOhm load, not the
+       electrode's.
+     - minor
+     - The datasheet names the bench load.
+     -
+
+5 Fifth round, supply tracking of the bias
+==========================================
+
+The capacitors added to the bias generator for the PSRR at 1 MHz (27 pF
+from PB2 to VDD33, 7.7 pF from NB to VSS, architecture section 3) were given
+with the specification and the plan to one reader who had no part in them.
+The reader worked by hand and with a stand-in bias of its own in ngspice.
+The table below gives the findings and what was decided.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - decision
+     - covered by
+   * - B1
+     - PB2 must fall by XP3's source-gate voltage against 27 pF on the
+       current of XN3 alone. With a third of the typ current at slow_cold
+       the stand-in's output PMOS is up only 33 us into a 10 us ramp, and
+       start-up ends near 58 us. On a steady supply the WAKE timer would run
+       before stage 2 can source.
+     - serious
+     - Does not hold on the design. XN3 carries two units (5 uA at typ),
+       and the startup bench on the drawn and extracted bias reads 33.1 us
+       at slow_cold against 33.0 us before, with WAKE falling after OUT is
+       in the band at every corner. A new bench raises EN on a steady
+       supply and reads 25.3 us at slow_cold, with WAKE falling 28.7 us
+       after EN. That case is now a project row.
+     - startup bench and startup_steady row (enable bench) at every
+       corner in CI
+   * - B2
+     - At disable the output devices turn off at different times, and the
+       larger PB2 capacitor could leave a kick at OUT.
+     - minor
+     - The enable bench reads the step when EN falls: OUT moves 0.60 V at
+       slow_cold into 10 pF and 100 kOhm before it floats back to
+       mid-rail. It dips, so the output NMOS is the later one. Into the
+       electrode's 47 nF and a 220 pF body this is near 25 mV on the body.
+       The datasheet gives it, and no row judges it.
+     - enable bench, printed at every corner in CI
+
+The reader also checked and found holding: the 20 MHz ripple on PB2
+(smaller with the larger capacitor), the noise row (the new poles lie in the
+hundreds of kHz), PSRR at 1 kHz, the bias core's own loop, the start-up
+device's firing with NB held low, and the capacitors' voltage (about 1 V),
+leakage and area.

@@ -105,3 +105,28 @@ bias was drawn, the benches simulate its extracted layout, so the patch
 changed nothing that was simulated and the fault check failed. The patch
 now removes XSU from the bias cell's layout script, and the fault's build
 step redraws the cell.
+
+10 Model settling 11 % slow with a resistive SUM
+=================================================
+
+The first model took SUM as the divider of CMS and OUT through the ladder,
+with the amplifier's pole from the follower bench's GBW. On the 100 mV
+step at -40 it settled in 68.5 us against 61.6 us on the transistors at
+typ (11.2 %). The -40 loop crosses at 10.7 kHz with 6 deg more lag than one
+pole gives, from the arm capacitor with Rin and the pair's input
+capacitance, and that lag moves the closed-loop pole 12 % above the
+crossover. The model's input arm became two nodes (CMS pin and SUM) with
+both capacitors, taken from the ladder bench and the stage probes, and the
+difference fell to 2.9 % at typ (model bench, ``signoff sim`` at typ).
+
+11 Supply tracking lost in the drawn capacitors
+===============================================
+
+The capacitors that hold PB2 to VDD33 (27 pF) and NB to VSS (7.7 pF) gave
+40.2 dB of PSRR at 1 MHz at slow_cold on the schematic, and 31.0 dB once
+drawn and extracted. The new PB2 units had their bottom plates on PB2, and
+the extraction put 198 fF from PB2 to VSS, 0.7 % of the capacitor that PB2
+rides on, which is as much error as the capacitor removed. The added units
+were turned over, bottom plates on VDD33, and the extracted load fell to
+85 fF. The row then read 35.5 dB at slow_cold (psrr bench, ``signoff sim``
+on the extracted bias).

@@ -15,7 +15,9 @@ slow_cold and fast_hot, the start-up bench at typ, and the ladder bench (the
 ladder alone between sources) at typ. The bias generator and both stages are
 simulated as drawn and extracted, and the ladder and shifters as schematics.
 Sigma is taken over the population, as ``signoff sim`` prints it. CI runs
-the same benches on 10 samples (gain) and 30 samples (start-up).
+the same benches on 10 samples (gain) and 30 samples (start-up). The runs
+recorded here were made after the supply-tracking capacitors were added to
+the bias generator.
 
 2 Gain error
 ============
@@ -35,42 +37,42 @@ positive at slow_cold (gain too high) and negative at fast_hot.
      - limit
    * - slow_cold
      - -10
-     - +4.01 %
+     - +3.98 %
      - 0.13 %
-     - 4.41 %
+     - 4.37 %
      - 5 %
    * - slow_cold
      - -40
-     - +3.95 %
-     - 0.10 %
-     - 4.29 %
+     - +3.93 %
+     - 0.13 %
+     - 4.24 %
      - 5 %
    * - fast_hot
      - -10
-     - -3.90 %
-     - 0.11 %
-     - 4.18 %
+     - -3.93 %
+     - 0.12 %
+     - 4.23 %
      - 5 %
    * - fast_hot
      - -40
-     - -3.99 %
-     - 0.09 %
-     - 4.27 %
+     - -4.02 %
+     - 0.12 %
+     - 4.29 %
      - 5 %
 
 The spread between corners is set by the 10 kOhm sources, which do not track
 rhigh, and the ladder is centred between the two extremes. The worst sample
-of 400 leaves 0.59 % to the limit.
+of 400 leaves 0.63 % to the limit.
 
 3 Output offset and start-up
 ============================
 
 The start-up bench's final output error at gain -40, 100 us after the ramp,
-is the output offset. Over 100 samples at typ its mean is -2.0 mV and its
-sigma 7.2 mV, within the 8 mV aimed at. The worst samples read -19.8 mV and
-+16.4 mV against the 16.5 mV band, and 97 of 100 samples settle into the band
-within 50 us. The mean start-up time is 25.4 us, and WAKE's fall leaves a
-mean step of 9.0 mV at OUT.
+is the output offset. Over 100 samples at typ its mean is -3.2 mV and its
+sigma 6.2 mV, within the 8 mV aimed at. The worst samples read -19.4 mV and
++13.2 mV against the 16.5 mV band, and 99 of 100 samples settle into the band
+within 50 us. The mean start-up time is 24.0 us, and WAKE's fall leaves a
+mean step of 7.7 mV at OUT.
 
 4 Ladder
 ========

@@ -41,8 +41,9 @@ set options {
 }
 
 # Magic's cap_cmim stops at 30 um, so XCB1 is drawn as four 20 um units,
-# XCB2 as four 25 um units and XCT as eight 25.81 um units (its 73 um square
-# in area). Plates are joined on Metal5 and TopMetal1 across the gaps.
+# XCB2 as four, XCB2B as 24 and XCNB as eight 25 um units, and XCT as eight
+# 25.81 um units (its 73 um square in area). Plates are joined on Metal5 and
+# TopMetal1 across the gaps.
 
 set unit_pitch   6.0      ;# core NMOS units, centre to centre
 set core_y       12.1     ;# core row centre
@@ -382,6 +383,67 @@ topvia 121.4 $td
 via 4 121.4 $td
 via 3 121.4 $td
 dict lappend reach TD 121.4
+
+# ----------------------------------------------------------------------------
+# supply tracking: XCB2B and XCNB in rows above XCT
+# ----------------------------------------------------------------------------
+
+# XCB2B's bottom plates sit on VDD33 and XCNB's on NB, so that the plates'
+# own load to the substrate never lands on PB2. Top plates are PB2 and VSS.
+set row_pitch 28.2
+set xcb2_rows {}
+set xcnb_rows {}
+for {set row 1} {$row <= 8} {incr row} {
+    set y [expr {$ct1 + $row * $row_pitch}]
+    set names {}
+    foreach i {A B C D} {
+        lappend names [expr {$row <= 6 ? "XCB2R$row$i" : "XCNBR$row$i"}]
+    }
+    set xs [cap_row $names c_pb2 25 5.5 $y]
+    if {$row <= 6} {lappend xcb2_rows $y} else {lappend xcnb_rows $y}
+}
+
+# PB2 top plates joined between rows, and fed once from the Metal4 line
+foreach a [lrange $xcb2_rows 0 end-1] b [lrange $xcb2_rows 1 end] {
+    foreach x $xs {
+        rect m6 [expr {$x - 2}] [expr {$a + 11.6}] [expr {$x + 2}] [expr {$b - 11.6}]
+    }
+}
+set pb2_y [expr {[lindex $xcb2_rows 0] + 7}]
+rect m4 2.0 $cb2_y 2.6 [expr {$pb2_y + 0.2}]
+via 4 2.3 $pb2_y
+topvia 2.3 $pb2_y
+rect m6 1.4 [expr {$pb2_y - 2}] 8.0 [expr {$pb2_y + 2}]
+
+# VDD33 bottom plates from a Metal5 line off the top plates' stack
+rect m6 -4.0 43.2 10.9 45.0
+topvia -2.5 44.1
+rect m5 -3.9 43.5 -1.1 [expr {[lindex $xcb2_rows end] - 6}]
+foreach y $xcb2_rows {
+    rect m5 -3.9 [expr {$y - 8}] 6.0 [expr {$y - 6}]
+}
+
+# NB from its track under the VSS strip
+set nb [dict get $track NB]
+dict lappend reach NB -8.7
+via 3 -8.7 $nb
+rect m4 -9.0 [expr {$nb - 0.2}] -8.4 [expr {[lindex $xcnb_rows end] + 0.2}]
+foreach y $xcnb_rows {
+    rect m5 -9.0 [expr {$y - 1}] 6.0 [expr {$y + 1}]
+    via 4 -8.7 $y
+}
+
+# VSS top plates from the rail under the NMOS row
+rect m1 -10.0 0.0 0.3 1.0
+via 1 -8.5 0.5
+via 2 -8.5 0.5
+via 3 -8.5 0.5
+via 4 -8.5 0.5
+topvia -8.5 0.5
+rect m6 -10.0 -0.4 -7.0 [expr {[lindex $xcnb_rows end] + 2}]
+foreach y $xcnb_rows {
+    rect m6 -10.0 [expr {$y - 2}] 8.0 [expr {$y + 2}]
+}
 
 # ----------------------------------------------------------------------------
 # timer resistor: ten straight segments joined on Metal1

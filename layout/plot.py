@@ -12,7 +12,7 @@ import klayout.db as kdb
 import klayout.lay as klay
 
 ROOT = Path(__file__).resolve().parent.parent
-WIDTH = 800          # px
+LONGEST = 800        # px, the longer side
 MAX_BYTES = 150_000
 MARGIN = 0.03        # of the cell's size, on each side
 BACKGROUND = "#000000"
@@ -67,15 +67,16 @@ def plot(cell, properties):
     if box.empty():
         raise SystemExit(f"plot.py: cell {cell} is empty")
     frame = box.enlarged(box.width() * MARGIN, box.height() * MARGIN)
-    height = round(WIDTH * frame.height() / frame.width())
+    scale = LONGEST / max(frame.width(), frame.height())
+    width, height = round(frame.width() * scale), round(frame.height() * scale)
     view.zoom_box(frame)
-    view.save_image_with_options(str(png), WIDTH, height, 0, 0, 0, kdb.DBox(), False)
+    view.save_image_with_options(str(png), width, height, 0, 0, 0, kdb.DBox(), False)
 
     size = png.stat().st_size
     if size > MAX_BYTES:
         png.unlink()
         raise SystemExit(f"plot.py: {png.relative_to(ROOT)} is {size} bytes, over {MAX_BYTES}")
-    print(f"{png.relative_to(ROOT)}: {WIDTH} x {height} px, {size} bytes")
+    print(f"{png.relative_to(ROOT)}: {width} x {height} px, {size} bytes")
 
 
 def main(cells):

@@ -22,8 +22,14 @@ XN3B  PB2    NB     VSS    VSS    sg13_hv_nmos w=40u  l=2u  ng=2
 XP3   PB2    PB2    VDD33  VDD33  sg13_hv_pmos w=10u  l=2u         $ unit of the stage 2 load, 1/12
 
 * gate lines ride VDD33
+* XCB2B has its bottom plate on VDD33, so that the plate's load to the
+* substrate stays off PB2.
 XCB1  VDD33  PB1    cap_cmim w=40u l=40u                          $ 2.4 pF, PB1 follows supply steps
 XCB2  VDD33  PB2    cap_cmim w=50u l=50u                          $ 3.8 pF, load current must not move at 20 MHz
+XCB2B PB2    VDD33  cap_cmim w=120u l=125u                        $ 23 pF more, XM7's gate follows VDD33 at 1 MHz
+
+* NB held to VSS, top plate on VSS so the bottom plate's own load lands on NB
+XCNB  VSS    NB     cap_cmim w=50u l=100u                         $ 7.7 pF, against PB1 and PB2 through Cgd
 
 * start-up
 * XSU pulls PB1 down until Iref flows, then XSENSE takes X low. The pull-up

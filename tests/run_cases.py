@@ -6,8 +6,9 @@
 # layout cases are written by tests/cases/rules_layouts.py into
 # build/rules_cases, each GDS with an .expect file, and judged by running
 # layout/rules.py on them. Each folder tests/cases/stats_* holds run logs
-# and an expect file for benches/stats.py, and tests/cases/rhigh_fix_case.py
-# judges layout/rhigh_fix.py and reports each of its cases. A case listed in
+# and an expect file for benches/stats.py. Each script tests/cases/*_case.py
+# (layout/rhigh_fix.py, the model bench's measurements and the model, the
+# datasheet's curves and tables) reports each of its cases. A case listed in
 # tests/cases/misses, with its reason, is reported as a miss and does not
 # fail the run.
 
@@ -159,14 +160,15 @@ def layout_cases():
            [("rules_together", functools.partial(judge_together, cases))]
 
 
-def rhigh_fix_cases():
-    run = subprocess.run([sys.executable, str(CASES / "rhigh_fix_case.py")],
-                         capture_output=True, text=True, timeout=300)
+def script_cases(script):
+    """Cases of a script that prints `pass NAME` or `FAIL NAME: reason` for each."""
+    prefix = script.stem[:-len("_case")]
+    run = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, timeout=600)
     found = re.findall(r"^(pass|FAIL) (\S+)(?:: (.*))?$", run.stdout, re.M)
     if not found:
         detail = (run.stderr.strip() or run.stdout.strip())[-300:]
-        return [("rhigh_fix_case", lambda: [f"the cases gave no result: {detail}"])]
-    return [(f"rhigh_fix_{name}", (lambda verdict=verdict, why=why: [] if verdict == "pass" else [why or "failed"]))
+        return [(script.stem, lambda: [f"the cases gave no result: {detail}"])]
+    return [(f"{prefix}_{name}", (lambda verdict=verdict, why=why: [] if verdict == "pass" else [why or "failed"]))
             for verdict, name, why in found]
 
 
@@ -184,10 +186,11 @@ def main():
     if not cases:
         print("no cases found")
         return 1
-    try:
-        cases += rhigh_fix_cases()
-    except (subprocess.SubprocessError, OSError) as error:
-        cases.append(("rhigh_fix_case", lambda: [f"running the cases failed: {error}"]))
+    for script in sorted(CASES.glob("*_case.py")):
+        try:
+            cases += script_cases(script)
+        except (subprocess.SubprocessError, OSError) as error:
+            cases.append((script.stem, lambda error=error: [f"running the cases failed: {error}"]))
     try:
         cases += layout_cases()
     except (subprocess.SubprocessError, OSError) as error:

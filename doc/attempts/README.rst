@@ -21,3 +21,6 @@ list, so none of them is out of reach.
    * - gain_error_g10
      - 1
      - met
+   * - psrr_1meg (stretch)
+     - 1
+     - met

@@ -1,0 +1,8 @@
+.. Written by doc/characteristics.py from values.csv of a sign-off run of
+.. signoff/ambrel_stage1.toml; signoff's netlist labels: layout.
+
+===========  ========  =====  =========  ========  ======
+Row          Limit     typ    slow_cold  fast_hot  Unit
+===========  ========  =====  =========  ========  ======
+mirror_pole  min 10.3  12.44  13.29      11.14     MHz/mS
+===========  ========  =====  =========  ========  ======

@@ -1,0 +1,8 @@
+.. Written by doc/characteristics.py from values.csv of a sign-off run of
+.. signoff/ambrel_stage2.toml; signoff's netlist labels: layout.
+
+======  ================  =====  =========  ========  ====
+Row     Limit             typ    slow_cold  fast_hot  Unit
+======  ================  =====  =========  ========  ====
+rz_gm6  min 0.7, max 1.5  1.011  1.04       0.9421
+======  ================  =====  =========  ========  ====
