@@ -4,9 +4,10 @@
 # ----------------------------------------------------------------------------
 # python3 doc/characteristics.py VALUES_CSV CONFIG [--check TABLE]
 #
-# Writes one reStructuredText table of the configuration's rows: limit, the
-# worst value at each corner and the netlist it came from. With --check it
-# compares the table with a committed one and fails on any difference.
+# Writes one reStructuredText table of the configuration's rows (limit and
+# worst value at each corner) under a comment naming the cells that the run
+# took as drawn and extracted. With --check it compares the table with a
+# committed one and fails on any difference.
 
 import csv
 import math
@@ -29,6 +30,15 @@ def rows_of(config):
     if "include" in data:
         rows += rows_of(ROOT / data["include"])
     return rows + data.get("spec", [])
+
+
+def drawn_cells(config):
+    """Cells that the configuration simulates as drawn and extracted."""
+    data = tomllib.loads(config.read_text())
+    library = data.get("library", {})
+    if "layout" in library:
+        return list(library.get("cells", []))
+    return [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
 
 
 def limit_text(row):
@@ -55,7 +65,7 @@ def read_values(path):
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
                 raise TableError(f"{path}: not a values table")
             for line in reader:
                 corner = line["where"].split()[0].rstrip(",")
@@ -65,7 +75,7 @@ def read_values(path):
                     raise TableError(f"{path}: {line['row']} at {line['where']}: {line['value']!r}") from None
                 if not math.isfinite(value):
                     raise TableError(f"{path}: {line['row']} at {line['where']}: {value}")
-                values.setdefault(line["row"], {}).setdefault(corner, []).append((value, line["netlist"]))
+                values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
     except OSError as error:
         raise TableError(f"{path}: {error.strerror}") from None
     return values
@@ -79,7 +89,6 @@ def figure(value):
 
 def table(values, rows):
     lines = []
-    netlists = set()
     for row in rows:
         if row["name"] not in values:
             raise TableError(f"row {row['name']} has no value in the run")
@@ -89,9 +98,7 @@ def table(values, rows):
             if not found:
                 cells.append("")
                 continue
-            worst = min(found, key=lambda item: margin(row, item[0]))
-            netlists.add(worst[1])
-            cells.append(figure(worst[0]))
+            cells.append(figure(min(found, key=lambda value: margin(row, value))))
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append([name, limit_text(row), *cells, row.get("unit", "")])
     header = ["Row", "Limit", *CORNERS, "Unit"]
@@ -100,7 +107,7 @@ def table(values, rows):
     text = [rule, "  ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)).rstrip(), rule]
     text += ["  ".join(f"{cell:<{width}}" for cell, width in zip(line, widths)).rstrip() for line in lines]
     text.append(rule)
-    return "\n".join(text) + "\n", netlists
+    return "\n".join(text) + "\n"
 
 
 def main():
@@ -115,12 +122,14 @@ def main():
     values_path, config = map(pathlib.Path, arguments)
     try:
         rows = rows_of(config)
-        text, netlists = table(read_values(values_path), rows)
+        text = table(read_values(values_path), rows)
+        drawn = drawn_cells(config)
     except (TableError, tomllib.TOMLDecodeError, OSError, KeyError) as error:
         print(f"characteristics.py: {error}", file=sys.stderr)
         return 1
+    extracted = f"{', '.join(drawn)} drawn and extracted, other cells" if drawn else "every cell"
     text = (f".. Written by doc/characteristics.py from {values_path.name} of a sign-off run of\n"
-            f".. {config}; signoff's netlist labels: {', '.join(sorted(netlists))}.\n\n") + text
+            f".. {config}: {extracted} schematic.\n\n") + text
     if check is None:
         sys.stdout.write(text)
         return 0

@@ -1,5 +1,5 @@
 .. Written by doc/characteristics.py from values.csv of a sign-off run of
-.. signoff/ambrel_stage2.toml; signoff's netlist labels: layout.
+.. signoff/ambrel_stage2.toml: ambrel_stage2 drawn and extracted, other cells schematic.
 
 ======  ================  =====  =========  ========  ====
 Row     Limit             typ    slow_cold  fast_hot  Unit

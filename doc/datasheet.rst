@@ -89,9 +89,11 @@ The table below is written by ``doc/characteristics.py`` from the run's
 corner (the worst sample where a row takes mismatch samples). ``.ci/run``
 writes it again from its own run and fails when it differs. The rows of the
 specification come first, then the project's own rows (section 10). The
-figures come from the extracted core as described in section 1. The
-model_settling and model_gain rows come from the model against the same
-netlists (section 9), and the rules rows from the drawn layouts.
+figures come from the extracted core as described in section 1, and each
+generated table file names, in its opening comment, the cells that its run
+took as drawn and extracted. The model_settling and model_gain rows come
+from the model against the same netlists (section 9), and the rules rows
+from the drawn layouts.
 
 .. include:: characteristics_ambrel.rst
 

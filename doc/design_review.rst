@@ -223,7 +223,7 @@ table below gives the findings and what was decided.
      - serious
      - The datasheet states the least common-mode path bandwidth, 5 MHz.
      - rld bench at every corner in CI, printing the margin with a 5 MHz pole
-       in the front end: 45.5 degrees at fast_hot.
+       in the front end: 45.6 degrees at fast_hot.
    * - R21
      - A short to VDD33 draws 45.8 mA at typ, limited only by the output
        device once the series resistance is bounded.
@@ -236,7 +236,7 @@ table below gives the findings and what was decided.
        width take.
      - minor
      - The plan and the ladder's comment now give about 3900 um^2.
-     -
+     - ladder bench in ``make mismatch``: Rin sigma 0.09 % over 100 samples
 
 4 Fourth round, the model
 =========================
@@ -323,13 +323,13 @@ and what was decided.
      - minor
      - The bench table lists the ladder, slew and step benches. The
        ladder's share, near 0.3 pF against 3.5 pF of pair, is left out.
-     -
+     - model bench at every corner in CI, which runs the three benches
    * - M9
      - Slew and limits come from the 10 pF and 100 kOhm load, not the
        electrode's.
      - minor
      - The datasheet names the bench load.
-     -
+     - datasheet, model section; slew bench inside the model bench
 
 5 Fifth round, supply tracking of the bias
 ==========================================

@@ -130,3 +130,24 @@ rides on, which is as much error as the capacitor removed. The added units
 were turned over, bottom plates on VDD33, and the extracted load fell to
 85 fF. The row then read 35.5 dB at slow_cold (psrr bench, ``signoff sim``
 on the extracted bias).
+
+12 First drawing of the supply-tracking capacitors
+==================================================
+
+The first drawing failed both checks of ``signoff run
+signoff/ambrel_bias.toml``. The TopMetal1 joins between rows of 25 um
+units started 12.5 um from each unit's centre, at the MIM edge, and broke
+MIM.e and TM1.b in 40 places, so the joins now start 11.6 um out, inside the
+top plate. LVS found XCNB turned over, because the schematic named NB as
+its top plate while the layout put NB on the bottom plate. The schematic now
+names VSS first, as drawn.
+
+13 Arm capacitor read with the wrong sign
+=========================================
+
+The first ladder bench with the AC arm measurement read -9.5 pF, because
+it took the current into the SUM source with the sign of the DC
+measurement, and the model bench then ran the model with a negative
+capacitance, which diverged. The model's waveform reader refused the
+result (a NaN). The sign was corrected, and the model bench now refuses any
+parameter that is not positive, with a case in tests/cases/model_case.py.

@@ -138,9 +138,11 @@ def write_parameters(values, folder, corner):
 # model on the step
 # ----------------------------------------------------------------------------
 
-def run_model(folder, testbench, plusargs):
+def run_model(folder, testbench, plusargs, parameters=None):
+    """Compiles a testbench with ambrel_params.svh from parameters (the run
+    folder unless given) and runs it in the run folder."""
     binary = folder / f"{testbench}.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary),
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(parameters or folder), "-o", str(binary),
                                   str(ROOT / "model" / "ambrel.sv"), str(ROOT / "model" / f"{testbench}.sv")],
                                  capture_output=True, text=True, timeout=300)
     if compile_run.returncode != 0:

@@ -14,9 +14,9 @@ import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import bench    # noqa: E402
 import measure  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 MAINS_HZ = 50.0
 WINDOW = (0.5, 1.0)
 
@@ -30,23 +30,15 @@ def main():
         print(f"ecg.py: no ambrel_params.svh in {parameters}", file=sys.stderr)
         return 1
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "tb_ecg.vvp"
     wave = folder / "ecg.txt"
 
-    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(parameters), "-o", str(binary),
-                                  str(ROOT / "model" / "ambrel.sv"), str(ROOT / "model" / "tb_ecg.sv")],
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        print(f"ecg.py: iverilog: {compile_run.stderr.strip()}", file=sys.stderr)
-        return 1
     started = time.monotonic()
-    run = subprocess.run(["vvp", "-n", str(binary), f"+wave={wave}"], capture_output=True, text=True,
-                         timeout=1200)
-    seconds = time.monotonic() - started
-    (folder / "tb_ecg.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-        print(f"ecg.py: vvp failed, see {folder / 'tb_ecg.log'}", file=sys.stderr)
+    try:
+        bench.run_model(folder, "tb_ecg", [f"+wave={wave}"], parameters)
+    except (bench.BenchError, subprocess.SubprocessError) as error:
+        print(f"ecg.py: {error}", file=sys.stderr)
         return 1
+    seconds = time.monotonic() - started
 
     try:
         printed = measure.read_values(folder / "tb_ecg.log",
