@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/ambrel.toml
-BENCHES := function gain follower loop psrr ripple noise startup supply bias_start power_up rld
+BENCHES := function gain follower loop psrr ripple noise startup supply bias_start power_up enable rld
 CORNER  := typ
 DRAWN   := ambrel_bias ambrel_stage1 ambrel_stage2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -14,9 +14,14 @@ CROSSED   := power_up bias_start follower loop gain startup rld
 RECORDS   := build/records
 CURVED    := loop startup noise rld
 
-.PHONY: all build layout typ bench test signoff mismatch crossings inn-sweep ecg plots curves clean
+.PHONY: all deps build layout typ bench test signoff mismatch crossings inn-sweep ecg plots curves clean
 
 all: test
+
+# Python modules of the layout scripts and the datasheet's curves
+deps:
+	@python3 -c "import klayout.db, klayout.lay" 2>/dev/null || python3 -m pip install -q klayout
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 
 # The benches simulate the SPICE netlists as written, so only the layouts
 # are built.
@@ -25,27 +30,27 @@ build: layout
 # drawn cells, written by Magic into build/layout
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/rhigh_fix.py
+build/layout/%.gds: layout/%.tcl layout/rhigh_fix.py | deps
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
 	python3 layout/rhigh_fix.py $@
 
 # whole driver at one corner, nominal devices
-typ:
+typ: layout
 	@status=0; for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || status=1; \
 	done; exit $$status
 
 # one bench, e.g. make bench BENCH=loop CORNER=fast_hot
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # known-answer cases of the bench measurements and of layout/rules.py
 # (its layouts are written to build/rules_cases)
-test:
+test: deps
 	python3 tests/run_cases.py
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .include ../spice/ambrel.spice
-.param vdd=3.3 vdd12=1.2 en_from=0 en_to=1
+.param vdd=3.3 vdd12=1.2 en_from=0 en_to=1 sense=0
 
 * ----------------------------------------------------------------------------
 * supplies, pins and sources
@@ -19,9 +19,11 @@ vgain    g40_in  0        {vdd12}
 rg40src  g40_in  g40      1k
 vmid     mid     0        {vdd/2}
 rrefsrc  mid     ref      10k
-rcmssrc  mid     cms      10k
+vsense   sense   0        {vdd/2 + sense}
+rcmssrc  sense   cms      10k
 
-xdut     cms ref out en g40 vdd33 vdd12 0  ambrel
+xdut     cms ref out en g40 loff vdd33 vdd12 0  ambrel
+cloff    loff    0        20f
 rload    out     mid      100k
 cload    out     0        10p
 
@@ -69,5 +71,27 @@ meas tran out_high max v(out) from=5u to=40u
 meas tran out_low min v(out) from=5u to=40u
 let disable_step_mv = max(out_high - out_on, out_on - out_low) * 1000
 print disable_step_mv
+
+* ----------------------------------------------------------------------------
+* case 3, as case 1 with the sense 2.5 mV above REF
+* ----------------------------------------------------------------------------
+* OUT ends 100 mV below mid-rail, so WAKE's fall leaves a step of 75 mV
+* that settles at the bandwidth of the -40 loop. Printed, not a row.
+alterparam en_from = 0
+alterparam en_to = 1
+alterparam sense = 2.5m
+reset
+set settle_worst = 0
+tran 10n 150u 0 20n
+meas tran out_final find v(out) at=150u
+let settle_signal = v(out)
+let settle_target = out_final
+let settle_band = 0.01 * v(vdd33) / 2
+.endc
+.include measure/settle.ngs
+.control
+let settle_offset_us = (settle_time - 5e-6) * 1e6
+let offset_out_mv = (out_final - v(vdd33)[0] / 2) * 1000
+print settle_offset_us offset_out_mv
 .endc
 .end

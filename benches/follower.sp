@@ -22,7 +22,7 @@ vmid     mid     0        {vdd/2}
 * copy V, voltage injection at the output
 * ----------------------------------------------------------------------------
 rrefv    ref_in  inpv     10k
-xampv    vdd33 0 inpv loopv_y on on_b loopv_x wakev  ambrel_opamp
+xampv    vdd33 0 inpv loopv_y on on_b loopv_x wakev limv ambrel_opamp
 vloopv   loopv_y loopv_x  dc 0 ac 1
 rloadv   loopv_x mid      100k
 cloadv   loopv_x 0        10p
@@ -31,7 +31,7 @@ cloadv   loopv_x 0        10p
 * copy I, current injection at the output
 * ----------------------------------------------------------------------------
 rrefi    ref_in  inpi     10k
-xampi    vdd33 0 inpi loopi_y on on_b loopi_x wakei  ambrel_opamp
+xampi    vdd33 0 inpi loopi_y on on_b loopi_x wakei limi ambrel_opamp
 vloopi   loopi_y loopi_x  dc 0
 iloopi   0       loopi_x  dc 0 ac 1
 rloadi   loopi_x mid      100k

@@ -20,7 +20,8 @@ rrefsrc  mid     ref      10k
 vcms     cms_in  0        sin({vdd/2} 10m 50 0 0 0)
 rcmssrc  cms_in  cms      10k
 
-xdut     cms ref out en g40 vdd33 vdd12 0  ambrel
+xdut     cms ref out en g40 loff vdd33 vdd12 0  ambrel
+cloff    loff    0        20f
 rload    out     mid      100k
 cload    out     0        10p
 

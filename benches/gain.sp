@@ -23,7 +23,8 @@ rcmssrc  cms     cms_pin  10k
 * ----------------------------------------------------------------------------
 * driver and electrode load
 * ----------------------------------------------------------------------------
-xdut     cms_pin ref out en g40 vdd33 vdd12 0  ambrel
+xdut     cms_pin ref out en g40 loff vdd33 vdd12 0  ambrel
+cloff    loff    0        20f
 vmid     mid     0        {vdd/2}
 rload    out     mid      100k
 cload    out     0        10p

@@ -29,7 +29,7 @@ xshiftg40  vdd12 vdd33 0 g40 high high_b  ambrel_ls
 * ----------------------------------------------------------------------------
 rrefv    mid     refv     10k
 rcmsv    mid     cmsv     10k
-xampv    vdd33 0 refv sumv on on_b loopv_x wakev      ambrel_opamp
+xampv    vdd33 0 refv sumv on on_b loopv_x wakev limv     ambrel_opamp
 xladv    cmsv sumv loopv_y high high_b wakev vdd33 0  ambrel_ladder
 vloopv   loopv_y loopv_x  dc 0 ac 1
 rloadv   loopv_y mid      100k
@@ -40,7 +40,7 @@ cloadv   loopv_y 0        10p
 * ----------------------------------------------------------------------------
 rrefi    mid     refi     10k
 rcmsi    mid     cmsi     10k
-xampi    vdd33 0 refi sumi on on_b loopi_x wakei      ambrel_opamp
+xampi    vdd33 0 refi sumi on on_b loopi_x wakei limi     ambrel_opamp
 xladi    cmsi sumi loopi_y high high_b wakei vdd33 0  ambrel_ladder
 vloopi   loopi_y loopi_x  dc 0
 iloopi   0       loopi_x  dc 0 ac 1

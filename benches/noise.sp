@@ -17,7 +17,8 @@ vcms     cms_in  0        {vdd/2} ac 1
 rcmssrc  cms_in  cms      10k
 rrefsrc  mid     ref      10k
 
-xdut     cms ref out en g40 vdd33 vdd12 0  ambrel
+xdut     cms ref out en g40 loff vdd33 vdd12 0  ambrel
+cloff    loff    0        20f
 rload    out     mid      100k
 cload    out     0        10p
 

@@ -21,7 +21,8 @@ ehalf    half    0        vdd33 0 0.5
 rrefsrc  half    ref      10k
 rcmssrc  half    cms      10k
 
-xdut     cms ref out en g40 vdd33 vdd12 0  ambrel
+xdut     cms ref out en g40 loff vdd33 vdd12 0  ambrel
+cloff    loff    0        20f
 rload    out     half     100k
 cload    out     0        10p
 

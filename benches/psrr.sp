@@ -22,7 +22,8 @@ vsupplyc vddc    0        {vdd}
 vcms     cms_in  0        {vdd/2} ac 1
 rcmsc    cms_in  cmsc     10k
 rrefc    mid     refc     10k
-xdutc    cmsc refc outc en g40 vddc vdd12 0  ambrel
+xdutc    cmsc refc outc en g40 loffc vddc vdd12 0  ambrel
+cloffc   loffc   0        20f
 rloadc   outc    mid      100k
 cloadc   outc    0        10p
 
@@ -32,7 +33,8 @@ cloadc   outc    0        10p
 vsupplys vdds    0        {vdd} ac 1
 rcmss    mid     cmss     10k
 rrefs    mid     refs     10k
-xduts    cmss refs outs en g40 vdds vdd12 0  ambrel
+xduts    cmss refs outs en g40 loffs vdds vdd12 0  ambrel
+cloffs   loffs   0        20f
 rloads   outs    mid      100k
 cloads   outs    0        10p
 

@@ -22,7 +22,8 @@ rcmssrc  mid     cms      10k
 * ----------------------------------------------------------------------------
 * driver and electrode load
 * ----------------------------------------------------------------------------
-xdut     cms ref out en g40 vdd33 vdd12 0  ambrel
+xdut     cms ref out en g40 loff vdd33 vdd12 0  ambrel
+cloff    loff    0        20f
 rload    out     mid      100k
 cload    out     0        10p
 

@@ -26,7 +26,8 @@ vmid     mid     0        {vdd/2}
 * copy, so one operating point serves every case and no latch is flipped
 * in a DC search.
 rrefa    mid     refa     10k
-xduta    cmsa refa outa en g40_low vdd33 vdd12 0  ambrel
+xduta    cmsa refa outa en g40_low loffa vdd33 vdd12 0  ambrel
+cloffa   loffa   0        20f
 ccablea  outa    0        10p
 releca   outa    bodya    51k
 celeca   outa    bodya    47n
@@ -38,7 +39,8 @@ rcmsa    bufa    cmsa     10k
 * Copy B also carries a series resistor at OUT and a pole in the front end,
 * both negligible until the last AC runs alter them.
 rrefb    mid     refb     10k
-xdutb    cmsb refb outb en g40_high vdd33 vdd12 0  ambrel
+xdutb    cmsb refb outb en g40_high loffb vdd33 vdd12 0  ambrel
+cloffb   loffb   0        20f
 ccableb  outb    0        10p
 rseriesb outb    elecb    1m
 relecb   elecb   bodyb    51k
@@ -57,7 +59,8 @@ ikick    0       bodyb    pulse(0 1u 10u 1n 1n 1u 1)
 * ----------------------------------------------------------------------------
 vmains   mains   0        dc 0 ac 1
 rrefm    mid     refm     10k
-xdutm    cmsm refm outm en g40_high vdd33 vdd12 0  ambrel
+xdutm    cmsm refm outm en g40_high loffm vdd33 vdd12 0  ambrel
+cloffm   loffm   0        20f
 ccablem  outm    0        10p
 relecm   outm    bodym    51k
 celecm   outm    bodym    47n
@@ -76,12 +79,12 @@ cmainsp  mains   bodyp    2p
 * copies V and I, amplifier as a follower into 230 pF
 * ----------------------------------------------------------------------------
 rrefv    mid     inpv     10k
-xampv    vdd33 0 inpv loopv_y en_on en_off loopv_x wakev  ambrel_opamp
+xampv    vdd33 0 inpv loopv_y en_on en_off loopv_x wakev limv ambrel_opamp
 vloopv   loopv_y loopv_x  dc 0 ac 1
 rloadv   loopv_x mid      100k
 cloadv   loopv_x 0        230p
 rrefi    mid     inpi     10k
-xampi    vdd33 0 inpi loopi_y en_on en_off loopi_x wakei  ambrel_opamp
+xampi    vdd33 0 inpi loopi_y en_on en_off loopi_x wakei limi ambrel_opamp
 vloopi   loopi_y loopi_x  dc 0
 iloopi   0       loopi_x  dc 0 ac 1
 rloadi   loopi_x mid      100k

@@ -22,7 +22,8 @@ rrefsrc  mid     ref      10k
 vcms     cms_in  0        pwl(0 {vdd/2} 20u {vdd/2} 20.1u {vdd/2+0.5} 80u {vdd/2+0.5} 80.1u {vdd/2-0.5})
 rcmssrc  cms_in  cms      10k
 
-xdut     cms ref out en g40 vdd33 vdd12 0  ambrel
+xdut     cms ref out en g40 loff vdd33 vdd12 0  ambrel
+cloff    loff    0        20f
 rload    out     mid      100k
 cload    out     0        10p
 

@@ -31,7 +31,8 @@ vshift   half    loadret  {shift}
 rload    out     loadret  100k
 cload    out     0        10p
 
-xdut     cms ref out en g40 vdd33 vdd12 0  ambrel
+xdut     cms ref out en g40 loff vdd33 vdd12 0  ambrel
+cloff    loff    0        20f
 
 .save v(out) v(vdd33) v(xdut.wake) v(xdut.xamp.pb1)
 

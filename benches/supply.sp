@@ -19,7 +19,8 @@ vmid     mid     0        {vdd/2}
 rrefsrc  mid     ref      10k
 rcmssrc  mid     cms      10k
 
-xdut     cms ref out en g40 vdd33 vdd12 0  ambrel
+xdut     cms ref out en g40 loff vdd33 vdd12 0  ambrel
+cloff    loff    0        20f
 rload    out     mid      100k
 cload    out     0        10p
 

@@ -1,0 +1,99 @@
+* ----------------------------------------------------------------------------
+* ambrel_limit.spice    output current limit with its own reference
+* ----------------------------------------------------------------------------
+
+.subckt ambrel_limit VDD33 VSS EN_B D2 PB2 OUT LIM
+
+* enable
+XENP  EN     EN_B   VDD33  VDD33  sg13_hv_pmos w=0.3u l=0.5u
+XENN  EN     EN_B   VSS    VSS    sg13_hv_nmos w=0.3u l=0.5u
+
+* ----------------------------------------------------------------------------
+* reference, a threshold over rhigh
+* ----------------------------------------------------------------------------
+* XRA carries Vgs(XRB) / R, and the mirror feeds XRB the same current.
+XRP1  PL     PL     VDD33  VDD33  sg13_hv_pmos w=4u   l=4u
+XRP2  RY     PL     VDD33  VDD33  sg13_hv_pmos w=4u   l=4u
+XRA   PL     RY     RX     VSS    sg13_hv_nmos w=4u   l=2u
+XRB   RY     RX     VSS    VSS    sg13_hv_nmos w=20u  l=4u
+XRR   RX     VSS    VSS    rhigh w=1u l=200u
+XCRY  RY     VSS    cap_cmim w=50u l=50u                      $ 3.8 pF, RY dominant in the XRA-XRB loop
+
+* start-up and disable
+XSUP  RS     EN_B   VDD33  VDD33  sg13_hv_pmos w=0.3u l=50u
+XSUS  RS     RX     VSS    VSS    sg13_hv_nmos w=10u  l=1u
+XSUO  RS     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
+XSU   PL     RS     VSS    VSS    sg13_hv_nmos w=0.3u l=4u      $ weak, cannot hold PL against the core
+XOFF1 RY     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
+XOFF2 PL     EN     VDD33  VDD33  sg13_hv_pmos w=1u   l=0.5u
+
+* ----------------------------------------------------------------------------
+* window on D2, M6 replica against M7 replica
+* ----------------------------------------------------------------------------
+XW6   G6     D2     VSS    VSS    sg13_hv_nmos w=3u   l=1u      $ 1/100 of M6
+XW6D  G6     G6     VDD33  VDD33  sg13_hv_pmos w=2u   l=4u
+XW6A  WA     G6     VDD33  VDD33  sg13_hv_pmos w=4u   l=4u      $ 2 I6
+XW6B  WB     G6     VDD33  VDD33  sg13_hv_pmos w=2u   l=4u      $ I6
+XW7   G7     PB2    VDD33  VDD33  sg13_hv_pmos w=3.6u l=2u      $ 1/100 of M7
+XW7D  G7     G7     VSS    VSS    sg13_hv_nmos w=5u   l=4u
+XW7A  WA     G7     VSS    VSS    sg13_hv_nmos w=5u   l=4u      $ I7
+XW7B  WB     G7     VSS    VSS    sg13_hv_nmos w=10u  l=4u      $ 2 I7
+XW7H  WA     G7     WH     VSS    sg13_hv_nmos w=2u   l=4u      $ 0.4 I7 while sourcing
+XWHS  WH     SRC    VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
+XWOS  WB     RX     VSS    VSS    sg13_hv_nmos w=1u   l=4u      $ offset, releases sinking near I_LIM / 3
+XWAE  WA     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
+XWBE  WB     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
+XCWA  WA     VSS    cap_cmim w=8u l=8u                        $ 0.1 pF swamps gate coupling
+XCWB  WB     VSS    cap_cmim w=8u l=8u
+
+* modes
+XIAP  SA     WA     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u
+XIAN  SA     WA     VSS    VSS    sg13_hv_nmos w=0.3u l=2u
+XSRP1 SRC_B  SA     VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u      $ NAND of EN and SA
+XSRP2 SRC_B  EN     VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
+XSRN1 SRC_B  SA     SRN    VSS    sg13_hv_nmos w=0.3u l=1u
+XSRN2 SRN    EN     VSS    VSS    sg13_hv_nmos w=0.3u l=1u
+XSRIP SRC    SRC_B  VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
+XSRIN SRC    SRC_B  VSS    VSS    sg13_hv_nmos w=0.3u l=1u
+XSKP1 SNK_B  WB     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u      $ NAND of EN and WB
+XSKP2 SNK_B  EN     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u
+XSKN1 SNK_B  WB     SKN    VSS    sg13_hv_nmos w=0.3u l=2u
+XSKN2 SKN    EN     VSS    VSS    sg13_hv_nmos w=0.3u l=2u
+XSKIP SNK    SNK_B  VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
+XSKIN SNK    SNK_B  VSS    VSS    sg13_hv_nmos w=0.3u l=1u
+XLP1  LIM    SRC_B  VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u      $ NAND, LIM is either mode
+XLP2  LIM    SNK_B  VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
+XLN1  LIM    SRC_B  LN     VSS    sg13_hv_nmos w=0.3u l=1u
+XLN2  LN     SNK_B  VSS    VSS    sg13_hv_nmos w=0.3u l=1u
+
+* ----------------------------------------------------------------------------
+* sourcing, PB2 lifted until an M7 finger carries I_LIM / 36
+* ----------------------------------------------------------------------------
+XH7   H7     PB2    VDD33  VDD33  sg13_hv_pmos w=10u  l=2u      $ one finger of M7
+XH7S  K7     SRC_B  H7     VDD33  sg13_hv_pmos w=2u   l=0.5u
+XH7D  K7     K7     VSS    VSS    sg13_hv_nmos w=4u   l=4u
+XH7M  LX     K7     VSS    VSS    sg13_hv_nmos w=4u   l=4u
+XH7R  LX     PL     VDD33  VDD33  sg13_hv_pmos w=1.6u l=4u      $ I_LIM / 36
+XLIFT PB2    LX     VDD33  VDD33  sg13_hv_pmos w=4u   l=1u
+XLXO  LX     SRC    VDD33  VDD33  sg13_hv_pmos w=1u   l=0.5u
+XRZX  LX     LXZ    VSS    rhigh w=1u l=68u
+XCX   LXZ    VDD33  cap_cmim w=35u l=35u
+
+* ----------------------------------------------------------------------------
+* sinking, D2 clamped where an M6 finger carries I_LIM / 13
+* ----------------------------------------------------------------------------
+* The finger's drain hangs one PMOS Vgs below OUT, so its DIBL follows M6's
+* in every fault instead of matching it at one drain voltage.
+XSS   OS     SNK_B  OUT    VDD33  sg13_hv_pmos w=4u   l=0.5u
+XOSO  OS     SNK_B  VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
+XH6D  H6     H6     OS     OS     sg13_hv_pmos w=10u  l=2u
+XH6M  Y6     H6     OS     OS     sg13_hv_pmos w=10u  l=2u
+XH6   H6     D2     VSS    VSS    sg13_hv_nmos w=30u  l=1u      $ one finger of M6
+XH6R  Y6     RX     VSS    VSS    sg13_hv_nmos w=22u  l=4u      $ I_LIM / 13
+XCLMP D2     Y6     VSS    VSS    sg13_hv_nmos w=10u  l=1u
+XY6O  Y6     SNK_B  VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
+XRZY  Y6     Y6Z    VSS    rhigh w=1u l=34u
+XCY   Y6Z    VSS    cap_cmim w=35u l=35u
+XPB2O PB2    SNK_B  VDD33  VDD33  sg13_hv_pmos w=4u   l=0.5u      $ M7 off while sinking
+
+.ends ambrel_limit
