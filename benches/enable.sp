@@ -27,7 +27,7 @@ cloff    loff    0        20f
 rload    out     mid      100k
 cload    out     0        10p
 
-.save v(out) v(vdd33) v(xdut.wake) v(xdut.xamp.pb1)
+.save v(out) v(vdd33) v(vdd12) v(loff) v(xdut.wake) v(xdut.lim) v(xdut.xamp.pb1)
 
 * ----------------------------------------------------------------------------
 * case 1, EN rises at 5 us from the disabled operating point
@@ -49,6 +49,12 @@ let settle_signal = v(out)
 let settle_target = out_final
 let settle_band = 0.01 * v(vdd33) / 2
 set wake_fall = "$&wake_fall"
+
+* LOFF from the start, with EN low, until WAKE's fall
+let loff_share = v(loff) / v(vdd12)
+meas tran loff_waking max loff_share from=0 to=$&wake_fall
+meas tran lim_waking max v(xdut.lim) from=0 to=$&wake_fall
+set loff_waking = "$&loff_waking"
 .endc
 .include measure/settle.ngs
 .control
@@ -71,6 +77,11 @@ meas tran out_high max v(out) from=5u to=40u
 meas tran out_low min v(out) from=5u to=40u
 let disable_step_mv = max(out_high - out_on, out_on - out_low) * 1000
 print disable_step_mv
+let loff_share = v(loff) / v(vdd12)
+meas tran loff_falling max loff_share from=0 to=40u
+compose loff_low values $loff_waking $&loff_falling
+let loff_disabled_pct = 100 * vecmax(loff_low)
+print loff_disabled_pct
 
 * ----------------------------------------------------------------------------
 * case 3, as case 1 with the sense 2.5 mV above REF

@@ -34,10 +34,14 @@ cload    out     0        10p
 * ----------------------------------------------------------------------------
 * gain -10
 * ----------------------------------------------------------------------------
+* Each sweep takes OUT to 0.25 V from either rail at the nominal gain, past
+* both endpoints but short of saturation, where the limit's modes would
+* switch inside the DC search.
 .control
 op
-let start = v(vdd33) / 2 - 0.22
-let stop = v(vdd33) / 2 + 0.22
+let span = (v(vdd33) / 2 - 0.25) / 10
+let start = v(vdd33) / 2 - span
+let stop = v(vdd33) / 2 + span
 dc vcms $&start $&stop 0.0002
 let out_low = 0.4
 let out_high = vecmax(v(vdd33)) - 0.4
@@ -47,6 +51,10 @@ let ideal_gain = -10
 .control
 set error_pct = "$&gain_error_pct"
 set slope = "$&gain_slope"
+meas dc lim_low_g10 find v(xdut.lim) when v(out)=out_low
+meas dc lim_high_g10 find v(xdut.lim) when v(out)=out_high
+set lim_low_g10 = "$&lim_low_g10"
+set lim_high_g10 = "$&lim_high_g10"
 .endc
 .include measure/endpoint_aol.ngs
 .control
@@ -63,8 +71,9 @@ set aol_high_g10 = "$aol_high"
 alterparam gsel=1
 reset
 op
-let start = v(vdd33) / 2 - 0.055
-let stop = v(vdd33) / 2 + 0.055
+let span = (v(vdd33) / 2 - 0.25) / 40
+let start = v(vdd33) / 2 - span
+let stop = v(vdd33) / 2 + span
 dc vcms $&start $&stop 0.00005
 let out_low = 0.4
 let out_high = vecmax(v(vdd33)) - 0.4
@@ -74,9 +83,15 @@ let ideal_gain = -40
 .control
 set error_pct = "$&gain_error_pct"
 set slope = "$&gain_slope"
+meas dc lim_low_g40 find v(xdut.lim) when v(out)=out_low
+meas dc lim_high_g40 find v(xdut.lim) when v(out)=out_high
+compose lim_ends values $lim_low_g10 $lim_high_g10 $&lim_low_g40 $&lim_high_g40
+let lim_linear = 100 * vecmax(lim_ends) / v(vdd33)[0]
+set lim_linear = "$&lim_linear"
 .endc
 .include measure/endpoint_aol.ngs
 .control
+echo "lim_linear_pct = $lim_linear"
 echo "error_g10_pct = $error_g10"
 echo "error_g40_pct = $error_pct"
 echo "slope_g10 = $slope_g10"

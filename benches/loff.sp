@@ -48,7 +48,7 @@ cloff    loff    0        20f
 xgatep   gate    loff     vdd12  vdd12  sg13_lv_pmos w=0.3u  l=0.13u
 xgaten   gate    loff     0      0      sg13_lv_nmos w=0.15u l=0.13u
 
-.save v(out) v(body) v(loff) v(xdut.lim) v(xdut.wake) v(vdd12) v(contact)
+.save v(out) v(body) v(loff) v(xdut.lim) v(xdut.wake) v(vdd12) v(vdd33) v(contact)
 
 * ----------------------------------------------------------------------------
 * electrode in place, off, and back

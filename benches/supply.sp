@@ -24,13 +24,8 @@ cloff    loff    0        20f
 rload    out     mid      100k
 cload    out     0        10p
 
-* electrode shorts, open until altered to 1 ohm at the end
-vshorth  vdd33   shorth   0
-rshorth  shorth  out      1t
-vshortl  shortl  0        0
-rshortl  out     shortl   1t
 
-.save v(out) i(vsupply) i(vcore) i(vshorth) i(vshortl)
+.save v(out) i(vsupply) i(vcore)
 .tran 50n 600u 0 1u
 .control
 op
@@ -42,17 +37,5 @@ meas tran idd_off avg idd from=500u to=600u
 let idd_ua = idd_on * 1e6
 let idd_off_na = idd_off * 1e9
 print idd_ua idd_off_na
-
-* electrode shorted to VDD33, then to VSS, enabled as at the start of the PWL
-alter rshorth = 1
-op
-let short_vdd_ma = i(vshorth) * 1000
-set short_vdd_ma = "$&short_vdd_ma"
-alter rshorth = 1t
-alter rshortl = 1
-op
-let short_vss_ma = i(vshortl) * 1000
-echo "short_vdd_ma = $short_vdd_ma"
-print short_vss_ma
 .endc
 .end

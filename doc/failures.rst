@@ -151,3 +151,69 @@ measurement, and the model bench then ran the model with a negative
 capacitance, which diverged. The model's waveform reader refused the
 result (a NaN). The sign was corrected, and the model bench now refuses any
 parameter that is not positive, with a case in tests/cases/model_case.py.
+
+14 Limit reference oscillating near 8 MHz
+=========================================
+
+The first limit reference (XRA as a follower into the rhigh, XRB closing the
+loop at RY) oscillated near 8.5 MHz in the first limit bench at typ, and the
+run stepped at a few ns. RY, the high-impedance node, had a pole near
+0.3 MHz against a loop gain near 600, with the pole of RX and the mirror
+gates near 9 MHz. A 3.8 pF capacitor on RY makes it dominant. The first
+start-up device (1 x 2 um) then held PL near 0.43 V with the start-up still
+on, a second state that the sense device could not leave. It is now
+0.3 x 4 um and cannot hold PL against the core, and the sense device is
+10 um wide (a scratch deck of the reference alone at all seven corners).
+
+15 Ringing window comparator at release
+=======================================
+
+The sourcing mode released in a burst of 5 ns pulses on LIM in the first
+single-fault deck at typ, and the mode toggled until the transient stopped.
+The hysteresis switch sat between the comparator node WA and its mirror,
+and its gate's swing coupled into WA against the hysteresis, so the
+inverter, the NAND and the switch formed a ring. The switch now sits in the
+mirror's source, away from WA, and WA and WB carry 0.1 pF each. The same
+deck then released once.
+
+16 Limit bench over its time limit
+==================================
+
+The first limit bench ran its four faults and the reference as five copies
+in one transient and did not finish within signoff's 30 minutes, because
+every copy took the smallest step that any copy needed. Its operating point
+with EN high also failed, with rhigh sending the reference into a false
+state. The bench now starts disabled, raises EN at 2 us and runs one copy
+through four transients and a supply ramp, in 100 s at typ.
+
+17 Timestep failures at the limit's mode changes
+================================================
+
+With default integration, transients of the limit bench stopped with
+"timestep too small" a few us after a mode change, and trapezoidal ringing
+of a few uV on the logic nodes held the step near 4 ns. Gear with reltol of
+1e-4 removed the ringing but still stopped once in one case at one maximum
+step. The pins EN and G40 had no load but the shifters' gates behind
+1 kOhm, and the limit's nets had no wire loads. Each pin now carries 20 fF,
+and every net of the limit an estimated wire load, after which twelve runs
+of the four faults at three maximum steps passed.
+
+18 Lead-off bench stopped when the electrode returned
+=====================================================
+
+The loff bench closed a 1 Ohm contact between a body near 4 V and an
+electrode node near OUT, and the charge step through the 47 nF stopped the
+transient at 30 ms. The contact switch of the test circuit now has 1 kOhm
+when closed, which is still small against the electrode's 51 kOhm.
+
+19 Sinking replica at the worst drain voltage
+=============================================
+
+By hand, an M6 finger held at VDD33 of drain reads 15 % more current per
+volt of drain than M6 itself (a DC sweep of one finger at typ, 3.0 uA at
+3.6 V and 2.5 uA at 2.6 V). In a sink into a short at mid-rail, M6 then
+holds about 25 % less than the reference sets, near 19 uA at slow_cold,
+below the 20 uA floor. The sinking replica's drain now hangs one PMOS Vgs
+below OUT, so its DIBL follows M6 in every fault. The limit bench reads
+within 3 % between the short to VDD33 and the sink at mid-rail at every
+corner.

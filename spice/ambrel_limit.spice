@@ -16,7 +16,7 @@ XRP1  PL     PL     VDD33  VDD33  sg13_hv_pmos w=4u   l=4u
 XRP2  RY     PL     VDD33  VDD33  sg13_hv_pmos w=4u   l=4u
 XRA   PL     RY     RX     VSS    sg13_hv_nmos w=4u   l=2u
 XRB   RY     RX     VSS    VSS    sg13_hv_nmos w=20u  l=4u
-XRR   RX     VSS    VSS    rhigh w=1u l=200u
+XRR   RX     VSS    VSS    rhigh w=1u l=204u
 XCRY  RY     VSS    cap_cmim w=50u l=50u                      $ 3.8 pF, RY dominant in the XRA-XRB loop
 
 * start-up and disable
@@ -74,10 +74,11 @@ XH7S  K7     SRC_B  H7     VDD33  sg13_hv_pmos w=2u   l=0.5u
 XH7D  K7     K7     VSS    VSS    sg13_hv_nmos w=4u   l=4u
 XH7M  LX     K7     VSS    VSS    sg13_hv_nmos w=4u   l=4u
 XH7R  LX     PL     VDD33  VDD33  sg13_hv_pmos w=1.6u l=4u      $ I_LIM / 36
-XLIFT PB2    LX     VDD33  VDD33  sg13_hv_pmos w=4u   l=1u
+XLIFT PB2    LX     LS     VDD33  sg13_hv_pmos w=4u   l=1u
+XLS   LS     SRC_B  VDD33  VDD33  sg13_hv_pmos w=4u   l=0.5u      $ cuts the lift while not sourcing, eases the DC search
 XLXO  LX     SRC    VDD33  VDD33  sg13_hv_pmos w=1u   l=0.5u
-XRZX  LX     LXZ    VSS    rhigh w=1u l=68u
-XCX   LXZ    VDD33  cap_cmim w=35u l=35u
+XCX   LX     LXZ    cap_cmim w=35u l=35u
+XRZX  LXZ    VDD33  VSS    rhigh w=1u l=68u                  $ 100k, zero near 0.9 MHz
 
 * ----------------------------------------------------------------------------
 * sinking, D2 clamped where an M6 finger carries I_LIM / 13
@@ -90,10 +91,49 @@ XH6D  H6     H6     OS     OS     sg13_hv_pmos w=10u  l=2u
 XH6M  Y6     H6     OS     OS     sg13_hv_pmos w=10u  l=2u
 XH6   H6     D2     VSS    VSS    sg13_hv_nmos w=30u  l=1u      $ one finger of M6
 XH6R  Y6     RX     VSS    VSS    sg13_hv_nmos w=22u  l=4u      $ I_LIM / 13
-XCLMP D2     Y6     VSS    VSS    sg13_hv_nmos w=10u  l=1u
+XCLMP D2     Y6     CS     VSS    sg13_hv_nmos w=10u  l=1u
+XCS   CS     SNK    VSS    VSS    sg13_hv_nmos w=10u  l=0.5u      $ cuts the clamp while not sinking
 XY6O  Y6     SNK_B  VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
-XRZY  Y6     Y6Z    VSS    rhigh w=1u l=34u
-XCY   Y6Z    VSS    cap_cmim w=35u l=35u
+XCY   Y6     Y6Z    cap_cmim w=35u l=35u
+XRZY  Y6Z    VSS    VSS    rhigh w=1u l=34u                  $ 50k, zero near 1.8 MHz
 XPB2O PB2    SNK_B  VDD33  VDD33  sg13_hv_pmos w=4u   l=0.5u      $ M7 off while sinking
+
+* ----------------------------------------------------------------------------
+* initial guesses for the DC search
+* ----------------------------------------------------------------------------
+* Both modes are off at every operating point that a bench starts from.
+* Without these guesses the search passed through half-engaged modes and
+* failed, or its fallback ended with PB2 partly lifted.
+.nodeset v(LX)={vdd} v(LS)={vdd} v(SRC)=0 v(SRC_B)={vdd} v(SNK)=0 v(SNK_B)={vdd}
+.nodeset v(WA)={vdd} v(WB)=0 v(SA)=0 v(Y6)=0 v(LIM)=0
+.nodeset v(RX)=0.64 v(RY)=1.5 v(PL)={vdd-1} v(RS)=0
+
+* wire loads
+XW1   EN     VSS    cparasitic c=3f
+XW2   PL     VSS    cparasitic c=3f
+XW3   RY     VSS    cparasitic c=1f
+XW4   RX     VSS    cparasitic c=3f
+XW5   RS     VSS    cparasitic c=1f
+XW6   G6     VSS    cparasitic c=2f
+XW7   G7     VSS    cparasitic c=2f
+XW8   WA     VSS    cparasitic c=2f
+XW9   WB     VSS    cparasitic c=2f
+XW10  SA     VSS    cparasitic c=2f
+XW11  SRC    VSS    cparasitic c=3f
+XW12  SRC_B  VSS    cparasitic c=3f
+XW13  SNK    VSS    cparasitic c=3f
+XW14  SNK_B  VSS    cparasitic c=3f
+XW15  H7     VSS    cparasitic c=1f
+XW16  K7     VSS    cparasitic c=1f
+XW17  LX     VSS    cparasitic c=2f
+XW18  OS     VSS    cparasitic c=2f
+XW19  H6     VSS    cparasitic c=2f
+XW20  Y6     VSS    cparasitic c=2f
+XW21  LIM    VSS    cparasitic c=5f
+XW22  D2     VSS    cparasitic c=5f
+XW23  PB2    VSS    cparasitic c=5f
+XW24  OUT    VSS    cparasitic c=5f
+XW25  LS     VSS    cparasitic c=1f
+XW26  CS     VSS    cparasitic c=1f
 
 .ends ambrel_limit
