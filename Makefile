@@ -3,14 +3,14 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/ambrel.toml
-BENCHES := function gain follower loop psrr ripple noise startup supply bias_start power_up enable rld
+BENCHES := function gain follower loop psrr ripple noise startup supply bias_start power_up enable deglitch limit loff rld
 CORNER  := typ
 DRAWN   := ambrel_bias ambrel_stage1 ambrel_stage2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 OUTSIDE   := benches/outside.toml
 CROSSINGS := x_slow_cold_hv x_fast_hot_lv x_ff_wcs x_ss_bcs
-CROSSED   := power_up bias_start follower loop gain startup rld
+CROSSED   := power_up bias_start follower loop gain startup rld limit loff deglitch
 RECORDS   := build/records
 CURVED    := loop startup noise rld
 
@@ -57,8 +57,8 @@ signoff: layout
 # runs outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
 
-# 100 fixed-seed samples: gain error at both extremes, output offset and
-# start-up at typ, and the ladder alone
+# 100 fixed-seed samples: gain error and the held fault current at both
+# extremes, output offset and start-up at typ, and the ladder alone
 mismatch: layout
 	mkdir -p $(RECORDS)
 	for corner in slow_cold fast_hot; do \
@@ -69,6 +69,11 @@ mismatch: layout
 	signoff sim $(CONFIG) startup --corner typ --samples 100 > $(RECORDS)/startup_typ.log
 	python3 benches/stats.py build/signoff/ambrel.sim.startup/spec/startup/typ_sample_*/run.log \
 	  -- out_error_final_mv settled settle_us wake_step_mv > $(RECORDS)/startup_typ.txt
+	for corner in slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) limit --corner $$corner --samples 100 > $(RECORDS)/limit_$$corner.log || exit 1; \
+	  python3 benches/stats.py build/signoff/ambrel.sim.limit/spec/limit/$${corner}_sample_*/run.log \
+	    -- i_short_vss_ua i_short_vdd_ua i_mid_up_ua i_mid_down_ua current_max_ua current_min_ua > $(RECORDS)/limit_$$corner.txt || exit 1; \
+	done
 	signoff sim $(OUTSIDE) ladder --corner typ --samples 0 > $(RECORDS)/ladder_nominal.log
 	signoff sim $(OUTSIDE) ladder --corner typ --samples 100 > $(RECORDS)/ladder_typ.log
 	python3 benches/stats.py build/signoff/outside.sim.ladder/spec/ladder/typ_sample_*/run.log \

@@ -146,8 +146,11 @@ let settle_band = 0.1 * rx_final
 .endc
 .include measure/settle.ngs
 .control
+* A reference that never starts sits in its band from the first point, so
+* it is given 1 ms instead.
 let reference_from_start_us = settle_time * 1e6
-let reference_us = max(reference_from_start_us - 10, 0)
-print reference_from_start_us reference_us
+let reference_us = max(reference_from_start_us - 10, 0) + 1e3 * (rx_final lt 0.3)
+let reference_mv = rx_final * 1e3
+print reference_from_start_us reference_us reference_mv
 .endc
 .end

@@ -38,8 +38,10 @@ XW7   G7     PB2    VDD33  VDD33  sg13_hv_pmos w=3.6u l=2u      $ 1/100 of M7
 XW7D  G7     G7     VSS    VSS    sg13_hv_nmos w=5u   l=4u
 XW7A  WA     G7     VSS    VSS    sg13_hv_nmos w=5u   l=4u      $ I7
 XW7B  WB     G7     VSS    VSS    sg13_hv_nmos w=10u  l=4u      $ 2 I7
-XW7H  WA     G7     WH     VSS    sg13_hv_nmos w=2u   l=4u      $ 0.4 I7 while sourcing
-XWHS  WH     SRC    VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
+XW7H  WA     GH     VSS    VSS    sg13_hv_nmos w=2u   l=4u      $ 0.4 I7 while sourcing
+XGHN  GH     SRC    G7     VSS    sg13_hv_nmos w=1u   l=0.5u      $ its gate follows G7 while sourcing, else VSS
+XGHP  GH     SRC_B  G7     VDD33  sg13_hv_pmos w=1u   l=0.5u
+XGHO  GH     SRC_B  VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
 XWOS  WB     RX     VSS    VSS    sg13_hv_nmos w=1u   l=4u      $ offset, releases sinking near I_LIM / 3
 XWAE  WA     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
 XWBE  WB     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
@@ -72,10 +74,10 @@ XLN2  LN     SNK_B  VSS    VSS    sg13_hv_nmos w=0.3u l=1u
 XH7   H7     PB2    VDD33  VDD33  sg13_hv_pmos w=10u  l=2u      $ one finger of M7
 XH7S  K7     SRC_B  H7     VDD33  sg13_hv_pmos w=2u   l=0.5u
 XH7D  K7     K7     VSS    VSS    sg13_hv_nmos w=4u   l=4u
+XK7O  K7     SRC_B  VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
 XH7M  LX     K7     VSS    VSS    sg13_hv_nmos w=4u   l=4u
 XH7R  LX     PL     VDD33  VDD33  sg13_hv_pmos w=1.6u l=4u      $ I_LIM / 36
-XLIFT PB2    LX     LS     VDD33  sg13_hv_pmos w=4u   l=1u
-XLS   LS     SRC_B  VDD33  VDD33  sg13_hv_pmos w=4u   l=0.5u      $ cuts the lift while not sourcing, eases the DC search
+XLIFT PB2    LX     VDD33  VDD33  sg13_hv_pmos w=4u   l=1u
 XLXO  LX     SRC    VDD33  VDD33  sg13_hv_pmos w=1u   l=0.5u
 XCX   LX     LXZ    cap_cmim w=35u l=35u
 XRZX  LXZ    VDD33  VSS    rhigh w=1u l=68u                  $ 100k, zero near 0.9 MHz
@@ -91,8 +93,7 @@ XH6D  H6     H6     OS     OS     sg13_hv_pmos w=10u  l=2u
 XH6M  Y6     H6     OS     OS     sg13_hv_pmos w=10u  l=2u
 XH6   H6     D2     VSS    VSS    sg13_hv_nmos w=30u  l=1u      $ one finger of M6
 XH6R  Y6     RX     VSS    VSS    sg13_hv_nmos w=22u  l=4u      $ I_LIM / 13
-XCLMP D2     Y6     CS     VSS    sg13_hv_nmos w=10u  l=1u
-XCS   CS     SNK    VSS    VSS    sg13_hv_nmos w=10u  l=0.5u      $ cuts the clamp while not sinking
+XCLMP D2     Y6     VSS    VSS    sg13_hv_nmos w=10u  l=1u
 XY6O  Y6     SNK_B  VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
 XCY   Y6     Y6Z    cap_cmim w=35u l=35u
 XRZY  Y6Z    VSS    VSS    rhigh w=1u l=34u                  $ 50k, zero near 1.8 MHz
@@ -104,7 +105,7 @@ XPB2O PB2    SNK_B  VDD33  VDD33  sg13_hv_pmos w=4u   l=0.5u      $ M7 off while
 * Both modes are off at every operating point that a bench starts from.
 * Without these guesses the search passed through half-engaged modes and
 * failed, or its fallback ended with PB2 partly lifted.
-.nodeset v(LX)={vdd} v(LS)={vdd} v(SRC)=0 v(SRC_B)={vdd} v(SNK)=0 v(SNK_B)={vdd}
+.nodeset v(LX)={vdd} v(SRC)=0 v(SRC_B)={vdd} v(SNK)=0 v(SNK_B)={vdd}
 .nodeset v(WA)={vdd} v(WB)=0 v(SA)=0 v(Y6)=0 v(LIM)=0
 .nodeset v(RX)=0.64 v(RY)=1.5 v(PL)={vdd-1} v(RS)=0
 
@@ -127,13 +128,12 @@ XW15  H7     VSS    cparasitic c=1f
 XW16  K7     VSS    cparasitic c=1f
 XW17  LX     VSS    cparasitic c=2f
 XW18  OS     VSS    cparasitic c=2f
+XW25  GH     VSS    cparasitic c=1f
 XW19  H6     VSS    cparasitic c=2f
 XW20  Y6     VSS    cparasitic c=2f
 XW21  LIM    VSS    cparasitic c=5f
 XW22  D2     VSS    cparasitic c=5f
 XW23  PB2    VSS    cparasitic c=5f
 XW24  OUT    VSS    cparasitic c=5f
-XW25  LS     VSS    cparasitic c=1f
-XW26  CS     VSS    cparasitic c=1f
 
 .ends ambrel_limit
