@@ -31,6 +31,12 @@ module ambrel #(
   parameter real BIAS_START_S        = 0.25e-6,
   parameter real WAKE_HOLD_S         = 18.0e-6,
 
+  // current limit and lead-off flag
+  parameter real I_LIM_SOURCE_A      = 31.0e-6,
+  parameter real I_LIM_SINK_A        = 31.0e-6,
+  parameter real DEGLITCH_RISE_S     = 16.0e-6,
+  parameter real DEGLITCH_FALL_S     = 16.0e-6,
+
   parameter real STEP_S              = 50.0e-9
 ) (
   input  logic tick,
@@ -41,11 +47,12 @@ module ambrel #(
   input  real  cms,
   input  real  ref_in,
   input  real  out_pin,
-  output real  out_drive,
+  output real  out_current,
   output real  out_conductance,
   output logic out_on,
   output real  out_ripple_pp,
-  output logic out_limited,
+  output logic lim,
+  output logic loff,
   output logic wake
 );
 
@@ -67,6 +74,9 @@ module ambrel #(
   real  v_sum;
   real  v_amp;
   real  v_next;
+  logic push_up;
+  logic push_down;
+  real  deglitch;
 
   // input arm by backward Euler: CMS pin and SUM
   real  a11, a12, a21, a22, b1, b2, det, pin_next, sum_next;
@@ -77,11 +87,15 @@ module ambrel #(
     v_cms_pin       = 0.0;
     v_sum           = 0.0;
     v_amp           = 0.0;
-    out_drive       = 0.0;
+    out_current     = 0.0;
     out_conductance = 0.0;
     out_on          = 1'b0;
     out_ripple_pp   = 0.0;
-    out_limited     = 1'b0;
+    push_up         = 1'b0;
+    push_down       = 1'b0;
+    lim             = 1'b0;
+    deglitch        = 0.0;
+    loff            = 1'b0;
     wake            = 1'b0;
   end
 
@@ -114,7 +128,8 @@ module ambrel #(
       v_amp         = out_pin;
       out_on        = 1'b0;
       out_ripple_pp = 0.0;
-      out_limited   = 1'b0;
+      push_up       = 1'b0;
+      push_down     = 1'b0;
     end else begin
       // dV/dt = W_GBW (REF + offset - SUM) - W_POLE (V - REF)
       v_next = v_amp
@@ -126,18 +141,57 @@ module ambrel #(
       if (v_next < v_amp - SLEW_FALL_V_PER_S * STEP_S) v_next = v_amp - SLEW_FALL_V_PER_S * STEP_S;
 
       // output limits, which ride the supply
-      out_limited = v_next > vdd33 - OUT_HEADROOM_V || v_next < OUT_LOW_V;
-      if (v_next > vdd33 - OUT_HEADROOM_V) v_next = vdd33 - OUT_HEADROOM_V;
-      if (v_next < OUT_LOW_V)              v_next = OUT_LOW_V;
+      push_up   = v_next > vdd33 - OUT_HEADROOM_V;
+      push_down = v_next < OUT_LOW_V;
+      if (push_up)   v_next = vdd33 - OUT_HEADROOM_V;
+      if (push_down) v_next = OUT_LOW_V;
 
       v_amp         = v_next;
       out_on        = 1'b1;
       out_ripple_pp = RIPPLE_GAIN_20M * ripple_pp;
     end
-    // Above its dominant pole the amplifier drives OUT as a source behind
-    // 1/gm6, so the load's pole stays in the loop.
-    out_drive       = v_amp;
-    out_conductance = out_on ? 1.0 / R_OUT_OHM : 0.0;
+    lim = push_up || push_down;
+
+    // OUT as a Norton current and conductance
+    // Linear, the amplifier drives OUT as a source behind 1/gm6 above its
+    // dominant pole, so the load's pole stays in the loop. Saturated, the
+    // limit holds I_LIM in the push's direction until OUT comes within
+    // I_LIM R_OUT of the output limit, where the source takes over again, so
+    // an open output draws nothing. The segment is picked from the last
+    // step's OUT.
+    if (!out_on) begin
+      out_current     = 0.0;
+      out_conductance = 0.0;
+    end else if (push_up && v_amp - out_pin > I_LIM_SOURCE_A * R_OUT_OHM) begin
+      out_current     = I_LIM_SOURCE_A;
+      out_conductance = 0.0;
+    end else if (push_down && out_pin - v_amp > I_LIM_SINK_A * R_OUT_OHM) begin
+      out_current     = -I_LIM_SINK_A;
+      out_conductance = 0.0;
+    end else begin
+      out_current     = v_amp / R_OUT_OHM;
+      out_conductance = 1.0 / R_OUT_OHM;
+    end
+
+    // lead-off deglitch
+    // d(deglitch)/dt = 1 / DEGLITCH_RISE_S while LIM is high
+    //                = -1 / DEGLITCH_FALL_S while LIM is low
+    // LOFF rises at 1 and falls at 0, so a LIM pulse shorter than the rise
+    // leaves it low. EN low or WAKE high empties the timer, as OFF_B does.
+    if (!en || wake) begin
+      deglitch = 0.0;
+      loff     = 1'b0;
+    end else begin
+      deglitch = lim ? deglitch + STEP_S / DEGLITCH_RISE_S : deglitch - STEP_S / DEGLITCH_FALL_S;
+      if (deglitch >= 1.0) begin
+        deglitch = 1.0;
+        loff     = 1'b1;
+      end
+      if (deglitch <= 0.0) begin
+        deglitch = 0.0;
+        loff     = 1'b0;
+      end
+    end
   end
 
 endmodule

@@ -92,6 +92,10 @@ def parameters(folder, header, netlist, vdd):
                                  ["out_pp", "supply_pp"])
     enable = measure.read_values(simulate("enable", BENCHES / "enable.sp", folder, header, netlist),
                                  ["bias_en_us", "wake_en_us"])
+    limit = measure.read_values(simulate("limit", BENCHES / "limit.sp", folder, header, netlist),
+                                ["i_short_vss_ua", "i_short_vdd_ua"])
+    deglitch = measure.read_values(simulate("deglitch", BENCHES / "deglitch.sp", folder, header, netlist),
+                                   ["deglitch_rise_us", "deglitch_fall_us"])
     simulate("slew", BENCHES / "slew.sp", folder, header, netlist)
     times, values = measure.read_wave(folder / "slew.txt")
 
@@ -115,6 +119,10 @@ def parameters(folder, header, netlist, vdd):
         "RIPPLE_GAIN_20M":   ripple["out_pp"] / ripple["supply_pp"],
         "BIAS_START_S":      enable["bias_en_us"] * 1e-6,
         "WAKE_HOLD_S":       (enable["wake_en_us"] - enable["bias_en_us"]) * 1e-6,
+        "I_LIM_SOURCE_A":    limit["i_short_vss_ua"] * 1e-6,
+        "I_LIM_SINK_A":      limit["i_short_vdd_ua"] * 1e-6,
+        "DEGLITCH_RISE_S":   deglitch["deglitch_rise_us"] * 1e-6,
+        "DEGLITCH_FALL_S":   deglitch["deglitch_fall_us"] * 1e-6,
     }, ladder["ratio_g40"]
 
 
@@ -138,19 +146,22 @@ def write_parameters(values, folder, corner):
 # model on the step
 # ----------------------------------------------------------------------------
 
-def run_model(folder, testbench, plusargs, parameters=None):
-    """Compiles a testbench with ambrel_params.svh from parameters (the run
-    folder unless given) and runs it in the run folder."""
+def run_model(folder, testbench, plusargs, parameters=None, source=None):
+    """Compiles a testbench (model/TESTBENCH.sv unless source is given) with
+    ambrel_params.svh from parameters (the run folder unless given) and runs
+    it in the run folder."""
+    folder = pathlib.Path(folder).resolve()
     binary = folder / f"{testbench}.vvp"
+    source = source or ROOT / "model" / f"{testbench}.sv"
     compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(parameters or folder), "-o", str(binary),
-                                  str(ROOT / "model" / "ambrel.sv"), str(ROOT / "model" / f"{testbench}.sv")],
+                                  str(ROOT / "model" / "ambrel.sv"), str(source)],
                                  capture_output=True, text=True, timeout=300)
     if compile_run.returncode != 0:
         raise BenchError(f"iverilog: {compile_run.stderr.strip()}")
     run = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder,
                          capture_output=True, text=True, timeout=1800)
     (folder / f"{testbench}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+    if run.returncode != 0 or re.search("FATAL|ERROR", run.stdout + run.stderr):
         raise BenchError(f"vvp {testbench} failed, see {folder / (testbench + '.log')}")
     return run.stdout
 
@@ -203,6 +214,10 @@ def main():
         "out_headroom_v":        values["OUT_HEADROOM_V"],
         "bias_start_us":         values["BIAS_START_S"] * 1e6,
         "wake_hold_us":          values["WAKE_HOLD_S"] * 1e6,
+        "i_lim_source_ua":       values["I_LIM_SOURCE_A"] * 1e6,
+        "i_lim_sink_ua":         values["I_LIM_SINK_A"] * 1e6,
+        "deglitch_rise_us":      values["DEGLITCH_RISE_S"] * 1e6,
+        "deglitch_fall_us":      values["DEGLITCH_FALL_S"] * 1e6,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

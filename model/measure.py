@@ -34,8 +34,9 @@ def read_values(path, names):
     return found
 
 
-def read_table(path, count):
-    """count numeric columns, the first being time, rising; ten rows at least."""
+def read_table(path, count, least=10):
+    """count numeric columns, the first being time, rising; least rows at
+    least."""
     columns = [[] for _ in range(count)]
     try:
         lines = open(path).read().splitlines()
@@ -57,7 +58,7 @@ def read_table(path, count):
             raise MeasureError(f"{path}:{number}: time does not rise")
         for column, value in zip(columns, row):
             column.append(value)
-    if len(columns[0]) < 10:
+    if len(columns[0]) < least:
         raise MeasureError(f"{path}: {len(columns[0])} samples")
     return columns
 
@@ -147,6 +148,68 @@ def transition_slew(times, values, start, stop):
     if crossings[1] <= crossings[0]:
         raise MeasureError("the 80 % crossing comes first")
     return 0.6 * abs(change) / (crossings[1] - crossings[0])
+
+
+# ----------------------------------------------------------------------------
+# logic levels
+# ----------------------------------------------------------------------------
+
+def read_levels(path, count):
+    """Time and count - 1 logic columns, one row at the start, one at every
+    change and one at the end of the record."""
+    columns = read_table(path, count, least=2)
+    for column in columns[1:]:
+        if any(value not in (0.0, 1.0) for value in column):
+            raise MeasureError(f"{path}: a level is neither 0 nor 1")
+    return columns
+
+
+def _inside(times, *instants):
+    for instant in instants:
+        if not times[0] <= instant <= times[-1]:
+            raise MeasureError(f"{instant:g} s lies outside the record")
+
+
+def high_time(times, levels, start, stop):
+    """Time for which the level is 1 between start and stop."""
+    _inside(times, start, stop)
+    if stop <= start:
+        raise MeasureError("the window ends before it starts")
+    total = 0.0
+    for index in range(len(times) - 1):
+        if levels[index]:
+            total += max(0.0, min(times[index + 1], stop) - max(times[index], start))
+    return total
+
+
+def level_at(times, levels, at):
+    """The level held at a time inside the record."""
+    _inside(times, at)
+    return levels[max(index for index, time in enumerate(times) if time <= at)]
+
+
+def first_rise(times, levels, after):
+    """First time after `after` at which the level goes to 1. The level
+    must be 0 at `after`."""
+    if level_at(times, levels, after):
+        raise MeasureError(f"the level is already high at {after:g} s")
+    for index in range(1, len(times)):
+        if times[index] > after and levels[index] and not levels[index - 1]:
+            return times[index]
+    raise MeasureError(f"the level never rises after {after:g} s")
+
+
+def low_from(times, levels, after):
+    """Time from which the level stays 0 to the end of the record, and
+    `after` at the earliest."""
+    _inside(times, after)
+    if levels[-1]:
+        raise MeasureError("the level is high at the end of the record")
+    low = after
+    for index in range(1, len(times)):
+        if times[index] > after and levels[index - 1] and not levels[index]:
+            low = times[index]
+    return low
 
 
 # ----------------------------------------------------------------------------

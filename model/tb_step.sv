@@ -20,11 +20,12 @@ module tb_step;
   real   cms;
   real   ref_in;
   real   out_pin;
-  real   out_drive;
+  real   out_current;
   real   out_conductance;
   real   out_ripple_pp;
   logic  out_on;
-  logic  out_limited;
+  logic  lim;
+  logic  loff;
   logic  wake;
 
   real   cms_step_v;
@@ -61,9 +62,9 @@ module tb_step;
     else if (now_s >= step_at_s + EDGE_S) cms = vdd33 / 2.0 + cms_step_v;
     else                                  cms = vdd33 / 2.0 + cms_step_v * (now_s - step_at_s) / EDGE_S;
 
-    // OUT: the amplifier's source into 10 pF and 100 kOhm to mid-rail, by
-    // backward Euler
-    out_pin = (out_conductance * out_drive + C_LOAD_F / STEP_S * out_pin + vdd33 / 2.0 / R_LOAD_OHM)
+    // OUT: the amplifier's Norton source into 10 pF and 100 kOhm to
+    // mid-rail, by backward Euler
+    out_pin = (out_current + C_LOAD_F / STEP_S * out_pin + vdd33 / 2.0 / R_LOAD_OHM)
             / (out_conductance + C_LOAD_F / STEP_S + 1.0 / R_LOAD_OHM);
 
     if ($rtoi(now_s / STEP_S + 0.5) % WRITE_EVERY == 0)
