@@ -30,31 +30,35 @@ XOFF2 PL     EN     VDD33  VDD33  sg13_hv_pmos w=1u   l=0.5u
 * ----------------------------------------------------------------------------
 * window on D2, M6 replica against M7 replica
 * ----------------------------------------------------------------------------
+* Both comparator nodes rise into their mode, so a DC search that starts
+* from low nodes finds both modes off.
+
+* sourcing, WA rises while I6 < I7 / 2
+XWAP  WA     PB2    VDD33  VDD33  sg13_hv_pmos w=3.6u l=2u      $ 1/100 of M7
+XWAN  WA     D2     VSS    VSS    sg13_hv_nmos w=6u   l=1u      $ 2/100 of M6
+XWAH  WA     GH     VDD33  VDD33  sg13_hv_pmos w=1.44u l=2u     $ 0.4 of XWAP while sourcing, releases at I6 = 0.7 I7
+XGHP  GH     SRC_B  PB2    VDD33  sg13_hv_pmos w=1u   l=0.5u      $ gate on PB2 while sourcing, else off at VDD33
+XGHN  GH     SRC    PB2    VSS    sg13_hv_nmos w=1u   l=0.5u
+XGHO  GH     SRC    VDD33  VDD33  sg13_hv_pmos w=1u   l=0.5u
+XWAE  WA     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
+XCWA  WA     VSS    cap_cmim w=8u l=8u                        $ 0.1 pF swamps gate coupling
+
+* sinking, WB rises while I6 > 2 I7 + I_LIM / 3
 XW6   G6     D2     VSS    VSS    sg13_hv_nmos w=3u   l=1u      $ 1/100 of M6
 XW6D  G6     G6     VDD33  VDD33  sg13_hv_pmos w=2u   l=4u
-XW6A  WA     G6     VDD33  VDD33  sg13_hv_pmos w=4u   l=4u      $ 2 I6
-XW6B  WB     G6     VDD33  VDD33  sg13_hv_pmos w=2u   l=4u      $ I6
+XW6B  WB     G6     VDD33  VDD33  sg13_hv_pmos w=2u   l=4u
 XW7   G7     PB2    VDD33  VDD33  sg13_hv_pmos w=3.6u l=2u      $ 1/100 of M7
 XW7D  G7     G7     VSS    VSS    sg13_hv_nmos w=5u   l=4u
-XW7A  WA     G7     VSS    VSS    sg13_hv_nmos w=5u   l=4u      $ I7
 XW7B  WB     G7     VSS    VSS    sg13_hv_nmos w=10u  l=4u      $ 2 I7
-XW7H  WA     GH     VSS    VSS    sg13_hv_nmos w=2u   l=4u      $ 0.4 I7 while sourcing
-XGHN  GH     SRC    G7     VSS    sg13_hv_nmos w=1u   l=0.5u      $ its gate follows G7 while sourcing, else VSS
-XGHP  GH     SRC_B  G7     VDD33  sg13_hv_pmos w=1u   l=0.5u
-XGHO  GH     SRC_B  VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
 XWOS  WB     RX     VSS    VSS    sg13_hv_nmos w=1u   l=4u      $ offset, releases sinking near I_LIM / 3
-XWAE  WA     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
 XWBE  WB     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
-XCWA  WA     VSS    cap_cmim w=8u l=8u                        $ 0.1 pF swamps gate coupling
 XCWB  WB     VSS    cap_cmim w=8u l=8u
 
 * modes
-XIAP  SA     WA     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u
-XIAN  SA     WA     VSS    VSS    sg13_hv_nmos w=0.3u l=2u
-XSRP1 SRC_B  SA     VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u      $ NAND of EN and SA
-XSRP2 SRC_B  EN     VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
-XSRN1 SRC_B  SA     SRN    VSS    sg13_hv_nmos w=0.3u l=1u
-XSRN2 SRN    EN     VSS    VSS    sg13_hv_nmos w=0.3u l=1u
+XSRP1 SRC_B  WA     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u      $ NAND of EN and WA, long L for the slow WA
+XSRP2 SRC_B  EN     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u
+XSRN1 SRC_B  WA     SRN    VSS    sg13_hv_nmos w=0.3u l=2u
+XSRN2 SRN    EN     VSS    VSS    sg13_hv_nmos w=0.3u l=2u
 XSRIP SRC    SRC_B  VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
 XSRIN SRC    SRC_B  VSS    VSS    sg13_hv_nmos w=0.3u l=1u
 XSKP1 SNK_B  WB     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u      $ NAND of EN and WB
@@ -106,7 +110,7 @@ XPB2O PB2    SNK_B  VDD33  VDD33  sg13_hv_pmos w=4u   l=0.5u      $ M7 off while
 * Without these guesses the search passed through half-engaged modes and
 * failed, or its fallback ended with PB2 partly lifted.
 .nodeset v(LX)={vdd} v(SRC)=0 v(SRC_B)={vdd} v(SNK)=0 v(SNK_B)={vdd}
-.nodeset v(WA)={vdd} v(WB)=0 v(SA)=0 v(Y6)=0 v(LIM)=0
+.nodeset v(WA)=0 v(WB)=0 v(Y6)=0 v(LIM)=0
 .nodeset v(RX)=0.64 v(RY)=1.5 v(PL)={vdd-1} v(RS)=0
 
 * wire loads
@@ -119,7 +123,7 @@ XW6   G6     VSS    cparasitic c=2f
 XW7   G7     VSS    cparasitic c=2f
 XW8   WA     VSS    cparasitic c=2f
 XW9   WB     VSS    cparasitic c=2f
-XW10  SA     VSS    cparasitic c=2f
+XW10  GH     VSS    cparasitic c=1f
 XW11  SRC    VSS    cparasitic c=3f
 XW12  SRC_B  VSS    cparasitic c=3f
 XW13  SNK    VSS    cparasitic c=3f
@@ -128,7 +132,6 @@ XW15  H7     VSS    cparasitic c=1f
 XW16  K7     VSS    cparasitic c=1f
 XW17  LX     VSS    cparasitic c=2f
 XW18  OS     VSS    cparasitic c=2f
-XW25  GH     VSS    cparasitic c=1f
 XW19  H6     VSS    cparasitic c=2f
 XW20  Y6     VSS    cparasitic c=2f
 XW21  LIM    VSS    cparasitic c=5f

@@ -24,16 +24,16 @@ XDRN2   DRIVE_MID OFF_B     VSS     VSS    sg13_hv_nmos w=0.3u l=0.45u
 * high, and the hysteresis keeps a train of short LIM pulses from raising it.
 * XCT returns to VDD33, so TIMER rises with the supply and the flag powers
 * up in its idle state.
-XRT1    DRIVE_B   T1        VSS     rhigh w=0.5u l=198u                 $ ten segments, 6.4 Mohm in all
-XRT2    T1        T2        VSS     rhigh w=0.5u l=198u
-XRT3    T2        T3        VSS     rhigh w=0.5u l=198u
-XRT4    T3        T4        VSS     rhigh w=0.5u l=198u
-XRT5    T4        T5        VSS     rhigh w=0.5u l=198u
-XRT6    T5        T6        VSS     rhigh w=0.5u l=198u
-XRT7    T6        T7        VSS     rhigh w=0.5u l=198u
-XRT8    T7        T8        VSS     rhigh w=0.5u l=198u
-XRT9    T8        T9        VSS     rhigh w=0.5u l=198u
-XRT10   T9        TIMER     VSS     rhigh w=0.5u l=198u
+XRT1    DRIVE_B   T1        VSS     rhigh w=1u   l=400u                $ ten segments, 6.1 Mohm in all
+XRT2    T1        T2        VSS     rhigh w=1u   l=400u
+XRT3    T2        T3        VSS     rhigh w=1u   l=400u
+XRT4    T3        T4        VSS     rhigh w=1u   l=400u
+XRT5    T4        T5        VSS     rhigh w=1u   l=400u
+XRT6    T5        T6        VSS     rhigh w=1u   l=400u
+XRT7    T6        T7        VSS     rhigh w=1u   l=400u
+XRT8    T7        T8        VSS     rhigh w=1u   l=400u
+XRT9    T8        T9        VSS     rhigh w=1u   l=400u
+XRT10   T9        TIMER     VSS     rhigh w=1u   l=400u
 XCT     TIMER     VDD33     cap_cmim w=32u l=32u                        $ 1.54 pF, deglitch near 16 us at typ
 
 * Schmitt trigger
