@@ -12,7 +12,7 @@ OUTSIDE   := benches/outside.toml
 CROSSINGS := x_slow_cold_hv x_fast_hot_lv x_ff_wcs x_ss_bcs
 CROSSED   := power_up bias_start follower loop gain startup rld limit loff deglitch
 RECORDS   := build/records
-CURVED    := loop startup noise rld
+CURVED    := loop startup noise rld loff
 
 .PHONY: all deps build layout typ bench test signoff mismatch crossings inn-sweep ecg plots curves clean
 

@@ -21,12 +21,21 @@ SIZE     = (5, 3.2)    # inches
 DPI      = 100
 SHOWN_HZ = 10e6        # right end of the AC curves
 
+# lead-off event, as switched in benches/loff.sp
+OPENING_S   = 6e-3     # skin contact opens
+RETURN_S    = 30e-3    # and closes again
+
+# LOFF is judged at half of VDD12, as in the loff bench. Half of its own
+# highest value would let a flag that never rises cross on noise.
+LOFF_HALF_V = 0.6
+
 #   name              bench      file                 columns
 CURVES = {
     "loop_g40":      ("loop",    "loop_g40.txt",      ("frequency", "loop_db", "loop_ph")),
     "startup":       ("startup", "startup.txt",       ("time", "v(out)", "v(vdd33)", "v(xdut.wake)")),
     "noise":         ("noise",   "noise_density.txt", ("frequency", "inoise_spectrum")),
     "rld_reduction": ("rld",     "rld_reduction.txt", ("frequency", "reduction")),
+    "loff_event":    ("loff",    "loff_event.txt",    ("time", "v(out)", "v(body)", "v(loff)")),
 }
 
 # first and last point that each record must reach, in its scale's unit
@@ -35,6 +44,7 @@ SPANS = {
     "startup":       (0,   100e-6),
     "noise":         (0.5, 140),
     "rld_reduction": (10,  1e9),
+    "loff_event":    (0,   55e-3),
 }
 
 
@@ -119,6 +129,17 @@ def unity(frequency, gain_db, phase_deg):
             crossing = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
             return crossing, 180 + at_log(frequency, phase_deg, crossing)
     raise CurveError("the loop gain does not fall through 0 dB")
+
+
+def crossings(scale, values, level, rising):
+    """Linear interpolation at every rising or every falling pass of the level."""
+    found = []
+    for index in range(1, len(scale)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before >= level > after):
+            share = (level - before) / (after - before)
+            found.append(scale[index - 1] + share * (scale[index] - scale[index - 1]))
+    return found
 
 
 def total_rms(frequency, density):
@@ -254,12 +275,61 @@ def draw_reduction(columns, marks, path):
     save(fig, path)
 
 
+def mark_loff(columns):
+    time, loff = columns[0], columns[3]
+    before = [value for moment, value in zip(time, loff) if moment <= OPENING_S]
+    if before[-1] >= LOFF_HALF_V:
+        raise CurveError(f"LOFF is already above {LOFF_HALF_V:g} V at the opening "
+                         f"({OPENING_S * 1e3:g} ms)")
+    rises = [moment for moment in crossings(time, loff, LOFF_HALF_V, True)
+             if OPENING_S < moment < RETURN_S]
+    if not rises:
+        raise CurveError(f"LOFF does not rise past {LOFF_HALF_V:g} V between the opening "
+                         f"({OPENING_S * 1e3:g} ms) and the return ({RETURN_S * 1e3:g} ms)")
+
+    if loff[-1] >= LOFF_HALF_V:
+        raise CurveError(f"LOFF is still above {LOFF_HALF_V:g} V at the end of the record")
+    falls = [moment for moment in crossings(time, loff, LOFF_HALF_V, False) if moment > RETURN_S]
+    if not falls:
+        raise CurveError(f"LOFF is below {LOFF_HALF_V:g} V at the return ({RETURN_S * 1e3:g} ms) "
+                         f"and does not fall after it")
+    return {"loff_rise_us": (rises[0] - OPENING_S) * 1e6,
+            "loff_back_us": (falls[-1] - RETURN_S) * 1e6}
+
+
+def draw_loff(columns, marks, path):
+    time, out, body, loff = columns
+    fig, (top, bottom) = figure(2)
+    milliseconds = [moment * 1e3 for moment in time]
+    top.plot(milliseconds, body, color="0.5", label="body")
+    top.plot(milliseconds, out, color="C0", label="OUT")
+    top.set_ylabel("voltage (V)")
+    top.set_title("Lead-off event at -40, loff bench, typ")
+    top.legend(loc="lower left", ncol=2, frameon=False)
+
+    bottom.plot(milliseconds, loff, color="C1")
+    bottom.annotate(f"high after {marks['loff_rise_us']:.0f} us", (OPENING_S * 1e3, LOFF_HALF_V),
+                    xytext=(4, 0), textcoords="offset points", color="C3", va="center")
+    bottom.annotate(f"low after {marks['loff_back_us']:.0f} us", (RETURN_S * 1e3, LOFF_HALF_V),
+                    xytext=(4, 0), textcoords="offset points", color="C3", va="center")
+    bottom.set_ylim(*padded(list(loff) + [0, 2 * LOFF_HALF_V]))
+    bottom.set_ylabel("LOFF (V)")
+    bottom.set_xlabel("time (ms)")
+    bottom.set_xlim(milliseconds[0], milliseconds[-1])
+    for axis in (top, bottom):
+        for moment in (OPENING_S, RETURN_S):
+            axis.axvline(moment * 1e3, color="C3", linewidth=0.8, linestyle=":")
+        axis.grid(True, color="0.9")
+    save(fig, path)
+
+
 #   name              marks           drawing
 DRAWINGS = {
     "loop_g40":      (mark_loop,      draw_loop),
     "startup":       (mark_startup,   draw_startup),
     "noise":         (mark_noise,     draw_noise),
     "rld_reduction": (mark_reduction, draw_reduction),
+    "loff_event":    (mark_loff,      draw_loff),
 }
 
 

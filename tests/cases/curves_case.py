@@ -28,6 +28,12 @@ WHITE_V     = 20e-9      # V/sqrt(Hz)
 CORNER_HZ   = 10
 POLE_HZ     = 5e3
 FINAL_V     = 1.65
+RISE_S      = 0.3e-3     # LOFF past 0.6 V after the opening at 6 ms
+BACK_S      = 0.2e-3     # LOFF below 0.6 V for good after the return at 30 ms
+
+# LOFF corners (ms, V): up 6.2 to 6.4, a drop at 18, a bounce after the return
+LOFF_POINTS = ((0, 0), (6.2, 0), (6.4, 1.2), (18, 1.2), (18.1, 0), (18.4, 0), (18.5, 1.2),
+               (30, 1.2), (30.05, 0), (30.1, 0), (30.15, 1.2), (30.25, 0), (55, 0))
 
 
 def decade_points(start, stop, per_decade):
@@ -40,8 +46,27 @@ def table(names, rows):
                                             for row in rows)
 
 
+def corners(points, at):
+    for (start, low), (stop, high) in zip(points, points[1:]):
+        if start <= at <= stop:
+            return low + (high - low) * (at - start) / (stop - start)
+    raise ValueError(f"{at:g} lies outside the corners")
+
+
+def loff_event(points=LOFF_POINTS):
+    """55 ms in 10 us steps, OUT at the rail and the body on mains while off."""
+    rows = []
+    for index in range(5501):
+        milliseconds = index * 1e-2
+        mains = math.sin(2 * math.pi * 50 * milliseconds * 1e-3)
+        off = 6 <= milliseconds < 30
+        rows.append((milliseconds * 1e-3, 3.3 if off else 1.65 + 0.2 * mains,
+                     1.65 + (3 if off else 0.2) * mains, corners(points, milliseconds)))
+    return table(("time", "v(out)", "v(body)", "v(loff)"), rows)
+
+
 def records():
-    """Four files of the benches' form, each with an answer worked out by hand."""
+    """Files of the benches' form, each with an answer worked out by hand."""
     frequency = decade_points(10, 1e9, 40)
     loop = [(f, 20 * math.log10(UNITY_HZ / f), -90 - 360 * f * DELAY_S) for f in frequency]
     time = [index * 50e-9 for index in range(2001)]
@@ -54,11 +79,12 @@ def records():
         "startup/typ/startup.txt":        table(("time", "v(out)", "v(vdd33)", "v(xdut.wake)"), startup),
         "noise/typ/noise_density.txt":    table(("frequency", "inoise_spectrum"), noise),
         "rld/typ/rld_reduction.txt":      table(("frequency", "reduction"), reduction),
+        "loff/typ/loff_event.txt":        loff_event(),
     }
 
 
 def lay_out(name, changes=None):
-    """A runs folder with the four files, some changed or removed."""
+    """A runs folder with every file, some changed or removed."""
     folder = WORK / name
     for relative, text in records().items():
         if changes and relative in changes:
@@ -111,8 +137,10 @@ def case_known():
     power = WHITE_V ** 2 * (stop - 0.5 + CORNER_HZ * math.log(stop / 0.5))
     near(found, "noise_total_uvrms", math.sqrt(power) * 1e6, 0.01 * math.sqrt(power) * 1e6)
     near(found, "rld_cm50_db", 10 * math.log10(1 + (POLE_HZ / 50) ** 2), 0.05)
+    near(found, "loff_rise_us", RISE_S * 1e6, 1)
+    near(found, "loff_back_us", BACK_S * 1e6, 1)
 
-    for name in ("loop_g40", "startup", "noise", "rld_reduction"):
+    for name in ("loop_g40", "startup", "noise", "rld_reduction", "loff_event"):
         path = folder / "out" / f"curve_{name}.png"
         if not path.is_file():
             raise AssertionError(f"{path.name} was not written")
@@ -154,6 +182,42 @@ def case_swapped_probe():
 def case_wrong_columns():
     text = records()["noise/typ/noise_density.txt"].replace("inoise_spectrum", "onoise_spectrum", 1)
     refused(lay_out("columns", {"noise/typ/noise_density.txt": text}), "expected")
+
+
+def refused_loff(name, text, word):
+    refused(lay_out(name, {"loff/typ/loff_event.txt": text}), word)
+
+
+def case_loff_never_rises():
+    # a 50 mV bump, which half of LOFF's own highest value would take for the flag
+    refused_loff("loff_never", loff_event(((0, 0), (10, 0), (10.1, 0.05), (10.2, 0), (55, 0))),
+                 "does not rise")
+
+
+def case_loff_high_at_end():
+    refused_loff("loff_high_end", loff_event(((0, 0), (6.2, 0), (6.4, 1.2), (55, 1.2))), "still above")
+
+
+def case_loff_high_at_opening():
+    refused_loff("loff_early", loff_event(((0, 0), (1, 0), (1.2, 1.2), (30, 1.2), (30.2, 0), (55, 0))),
+                 "already above")
+
+
+def case_loff_low_at_return():
+    refused_loff("loff_low_return", loff_event(((0, 0), (6.2, 0), (6.4, 1.2), (20, 1.2), (20.2, 0), (55, 0))),
+                 "does not fall")
+
+
+def case_loff_garbled():
+    lines = loff_event().splitlines(keepends=True)
+    lines[3001] = lines[3001].replace("e", "x", 1)
+    refused_loff("loff_garbled", "".join(lines), "not 4 numbers")
+
+
+def case_loff_partial():
+    # cut at a line's end at 40 ms, after both events
+    lines = loff_event().splitlines(keepends=True)
+    refused_loff("loff_partial", "".join(lines[:4002]), "short of")
 
 
 def main():
