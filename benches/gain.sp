@@ -2,9 +2,18 @@
 * ----------------------------------------------------------------------------
 * gain.sp         endpoint slope of OUT against CMS, both gains
 * ----------------------------------------------------------------------------
+* CMS ramps slowly across the range instead of a DC sweep. The first point
+* of a DC sweep is a fresh operating point, which ngspice's transient
+* fallback failed to find with the limit in place (failures). The
+* ramp's own operating point is found. The ramp takes 4 ms, about 180
+* loop time constants at -40 and slow_cold; the lag that it leaves is the
+* same at both endpoints, so the endpoint slope is the DC slope's.
 
 .include ../spice/ambrel.spice
 .param vdd=3.3 vdd12=1.2 gsel=0
+.param gnom={10 + 30 * gsel}
+.param span={(vdd / 2 - 0.25) / gnom}
+.param tramp=4m
 
 * ----------------------------------------------------------------------------
 * supplies, pins and sources
@@ -17,7 +26,10 @@ vgain    g40_in  0        {gsel*vdd12}
 rg40src  g40_in  g40      1k
 vref     ref_in  0        {vdd/2}
 rrefsrc  ref_in  ref      10k
-vcms     cms     0        {vdd/2} ac 1
+* CMS = VDD33/2 - span + 2 span t/tramp from 0.1 ms, past both endpoints
+* but short of saturation; vcms adds the AC input and a DC offset.
+bramp    cms_r   0        v = {vdd/2 - span} + {2 * span} * min(max((time - 0.1m) / {tramp}, 0), 1)
+vcms     cms     cms_r    0 ac 1
 rcmssrc  cms     cms_pin  10k
 
 * ----------------------------------------------------------------------------
@@ -34,15 +46,10 @@ cload    out     0        10p
 * ----------------------------------------------------------------------------
 * gain -10
 * ----------------------------------------------------------------------------
-* Each sweep takes OUT to 0.25 V from either rail at the nominal gain, past
-* both endpoints but short of saturation, where the limit's modes would
-* switch inside the DC search.
+* Each ramp takes OUT to 0.25 V from either rail at the nominal gain.
 .control
-op
-let span = (v(vdd33) / 2 - 0.25) / 10
-let start = v(vdd33) / 2 - span
-let stop = v(vdd33) / 2 + span
-dc vcms $&start $&stop 0.0002
+tran 2u 4.1m
+let cms_base = v(cms)[0]
 let out_low = 0.4
 let out_high = vecmax(v(vdd33)) - 0.4
 let ideal_gain = -10
@@ -51,12 +58,24 @@ let ideal_gain = -10
 .control
 set error_pct = "$&gain_error_pct"
 set slope = "$&gain_slope"
-meas dc lim_low_g10 find v(xdut.lim) when v(out)=out_low
-meas dc lim_high_g10 find v(xdut.lim) when v(out)=out_high
+meas tran lim_low_g10 find v(xdut.lim) when v(out)=out_low
+meas tran lim_high_g10 find v(xdut.lim) when v(out)=out_high
 set lim_low_g10 = "$&lim_low_g10"
 set lim_high_g10 = "$&lim_high_g10"
 .endc
 .include measure/endpoint_aol.ngs
+* LIM at a fresh operating point at each endpoint, a power-up there, where
+* a mode may engage on the way and must let go
+.control
+alter vcms dc = $endpoint_low
+op
+let lim_op = v(xdut.lim)
+set lim_op_low_g10 = "$&lim_op"
+alter vcms dc = $endpoint_high
+op
+let lim_op = v(xdut.lim)
+set lim_op_high_g10 = "$&lim_op"
+.endc
 .control
 set error_g10 = "$error_pct"
 set slope_g10 = "$slope"
@@ -70,11 +89,8 @@ set aol_high_g10 = "$aol_high"
 .control
 alterparam gsel=1
 reset
-op
-let span = (v(vdd33) / 2 - 0.25) / 40
-let start = v(vdd33) / 2 - span
-let stop = v(vdd33) / 2 + span
-dc vcms $&start $&stop 0.00005
+tran 2u 4.1m
+let cms_base = v(cms)[0]
 let out_low = 0.4
 let out_high = vecmax(v(vdd33)) - 0.4
 let ideal_gain = -40
@@ -83,15 +99,28 @@ let ideal_gain = -40
 .control
 set error_pct = "$&gain_error_pct"
 set slope = "$&gain_slope"
-meas dc lim_low_g40 find v(xdut.lim) when v(out)=out_low
-meas dc lim_high_g40 find v(xdut.lim) when v(out)=out_high
-compose lim_ends values $lim_low_g10 $lim_high_g10 $&lim_low_g40 $&lim_high_g40
-let lim_linear = 100 * vecmax(lim_ends) / v(vdd33)[0]
-set lim_linear = "$&lim_linear"
+meas tran lim_low_g40 find v(xdut.lim) when v(out)=out_low
+meas tran lim_high_g40 find v(xdut.lim) when v(out)=out_high
+set lim_low_g40 = "$&lim_low_g40"
+set lim_high_g40 = "$&lim_high_g40"
 .endc
 .include measure/endpoint_aol.ngs
+* LIM at a fresh operating point at each endpoint, a power-up there, where
+* a mode may engage on the way and must let go
 .control
-echo "lim_linear_pct = $lim_linear"
+alter vcms dc = $endpoint_low
+op
+let lim_op = v(xdut.lim)
+set lim_op_low_g40 = "$&lim_op"
+alter vcms dc = $endpoint_high
+op
+let lim_op = v(xdut.lim)
+set lim_op_high_g40 = "$&lim_op"
+.endc
+.control
+compose lim_ends values $lim_low_g10 $lim_high_g10 $lim_low_g40 $lim_high_g40 $lim_op_low_g10 $lim_op_high_g10 $lim_op_low_g40 $lim_op_high_g40
+let lim_linear = 100 * vecmax(lim_ends) / v(vdd33)
+echo "lim_linear_pct = $&lim_linear"
 echo "error_g10_pct = $error_g10"
 echo "error_g40_pct = $error_pct"
 echo "slope_g10 = $slope_g10"

@@ -33,24 +33,30 @@ XOFF2 PL     EN     VDD33  VDD33  sg13_hv_pmos w=1u   l=0.5u
 * Both comparator nodes rise into their mode, so a DC search that starts
 * from low nodes finds both modes off.
 
-* sourcing, WA rises while I6 < I7 / 2
+* sourcing, WA rises while I6 < I7 / 2 and falls once I6 > I7 / 4. While
+* holding, I7 is I_LIM, and a fault leaves I6 near zero; a load alone leaves
+* I6 = I_LIM - I_load, above I_LIM / 4 for the specification's 12.5 uA.
 XWAP  WA     PB2    VDD33  VDD33  sg13_hv_pmos w=3.6u l=2u      $ 1/100 of M7
 XWAN  WA     D2     VSS    VSS    sg13_hv_nmos w=6u   l=1u      $ 2/100 of M6
-XWAH  WA     GH     VDD33  VDD33  sg13_hv_pmos w=1.44u l=2u     $ 0.4 of XWAP while sourcing, releases at I6 = 0.7 I7
-XGHP  GH     SRC_B  PB2    VDD33  sg13_hv_pmos w=1u   l=0.5u      $ gate on PB2 while sourcing, else off at VDD33
-XGHN  GH     SRC    PB2    VSS    sg13_hv_nmos w=1u   l=0.5u
-XGHO  GH     SRC    VDD33  VDD33  sg13_hv_pmos w=1u   l=0.5u
+XWAH  WA     D2     WH     VSS    sg13_hv_nmos w=6u   l=1u      $ 2/100 more while sourcing
+XWHS  WH     SRC    VSS    VSS    sg13_hv_nmos w=4u   l=0.5u
 XWAE  WA     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
 XCWA  WA     VSS    cap_cmim w=8u l=8u                        $ 0.1 pF swamps gate coupling
 
-* sinking, WB rises while I6 > 2 I7 + I_LIM / 3
+* sinking, WB rises while I6 > 2 I7 + 25 I_REF (near 2 I_LIM). The mode
+* then holds while the clamp on D2 conducts, that is while the loop asks M6
+* for more than I_LIM, and lets go once the clamp is idle. With M7 off, WB
+* alone would hold the mode wherever a load sinks more than the offset, and
+* the replica's drain near 2.5 V reads such a load 1.8 times high at OUT =
+* 0.4 V, so the offset sits well above the 12.5 uA of the specification's
+* load.
 XW6   G6     D2     VSS    VSS    sg13_hv_nmos w=3u   l=1u      $ 1/100 of M6
 XW6D  G6     G6     VDD33  VDD33  sg13_hv_pmos w=2u   l=4u
 XW6B  WB     G6     VDD33  VDD33  sg13_hv_pmos w=2u   l=4u
 XW7   G7     PB2    VDD33  VDD33  sg13_hv_pmos w=3.6u l=2u      $ 1/100 of M7
 XW7D  G7     G7     VSS    VSS    sg13_hv_nmos w=5u   l=4u
 XW7B  WB     G7     VSS    VSS    sg13_hv_nmos w=10u  l=4u      $ 2 I7
-XWOS  WB     RX     VSS    VSS    sg13_hv_nmos w=1u   l=4u      $ offset, releases sinking near I_LIM / 3
+XWOS  WB     RX     VSS    VSS    sg13_hv_nmos w=5u   l=4u      $ I_REF / 4, 25 I_REF at M6
 XWBE  WB     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
 XCWB  WB     VSS    cap_cmim w=8u l=8u
 
@@ -61,9 +67,11 @@ XSRN1 SRC_B  WA     SRN    VSS    sg13_hv_nmos w=0.3u l=2u
 XSRN2 SRN    EN     VSS    VSS    sg13_hv_nmos w=0.3u l=2u
 XSRIP SRC    SRC_B  VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
 XSRIN SRC    SRC_B  VSS    VSS    sg13_hv_nmos w=0.3u l=1u
-XSKP1 SNK_B  WB     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u      $ NAND of EN and WB
+XSKP1 SKP    WB     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u      $ SNK_B = NOT(EN AND (WB OR CL))
+XSKP3 SNK_B  CL     SKP    VDD33  sg13_hv_pmos w=0.3u l=2u
 XSKP2 SNK_B  EN     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u
 XSKN1 SNK_B  WB     SKN    VSS    sg13_hv_nmos w=0.3u l=2u
+XSKN3 SNK_B  CL     SKN    VSS    sg13_hv_nmos w=0.3u l=2u
 XSKN2 SKN    EN     VSS    VSS    sg13_hv_nmos w=0.3u l=2u
 XSKIP SNK    SNK_B  VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
 XSKIN SNK    SNK_B  VSS    VSS    sg13_hv_nmos w=0.3u l=1u
@@ -103,6 +111,17 @@ XCY   Y6     Y6Z    cap_cmim w=35u l=35u
 XRZY  Y6Z    VSS    VSS    rhigh w=1u l=34u                  $ 50k, zero near 1.8 MHz
 XPB2O PB2    SNK_B  VDD33  VDD33  sg13_hv_pmos w=4u   l=0.5u      $ M7 off while sinking
 
+* clamp detector: CL rises while the clamp carries more than I_REF / 8, and
+* falls about 6 us after the clamp goes idle. On engaging, the clamp pulls D2
+* well below its held level before Y6 falls back, and stage 1 needs a few us
+* to bring D2 back up; the delay keeps the mode through that dip.
+XCLD  CLB    Y6     VSS    VSS    sg13_hv_nmos w=10u  l=1u      $ copy of XCLMP
+XCLP  CLB    PL     VDD33  VDD33  sg13_hv_pmos w=0.5u l=4u      $ I_REF / 8
+XCCL  CLB    VSS    cap_cmim w=26u l=26u                      $ 1 pF on I_REF / 8
+XCLE  CLB    EN     VDD33  VDD33  sg13_hv_pmos w=0.3u l=0.5u      $ idle high while disabled
+XCLIP CL     CLB    VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
+XCLIN CL     CLB    VSS    VSS    sg13_hv_nmos w=0.3u l=1u
+
 * ----------------------------------------------------------------------------
 * initial guesses for the DC search
 * ----------------------------------------------------------------------------
@@ -110,33 +129,36 @@ XPB2O PB2    SNK_B  VDD33  VDD33  sg13_hv_pmos w=4u   l=0.5u      $ M7 off while
 * Without these guesses the search passed through half-engaged modes and
 * failed, or its fallback ended with PB2 partly lifted.
 .nodeset v(LX)={vdd} v(SRC)=0 v(SRC_B)={vdd} v(SNK)=0 v(SNK_B)={vdd}
-.nodeset v(WA)=0 v(WB)=0 v(Y6)=0 v(LIM)=0
+.nodeset v(WA)=0 v(WB)=0 v(Y6)=0 v(CL)=0 v(CLB)={vdd} v(LIM)=0
 .nodeset v(RX)=0.64 v(RY)=1.5 v(PL)={vdd-1} v(RS)=0
 
 * wire loads
-XW1   EN     VSS    cparasitic c=3f
-XW2   PL     VSS    cparasitic c=3f
-XW3   RY     VSS    cparasitic c=1f
-XW4   RX     VSS    cparasitic c=3f
-XW5   RS     VSS    cparasitic c=1f
-XW6   G6     VSS    cparasitic c=2f
-XW7   G7     VSS    cparasitic c=2f
-XW8   WA     VSS    cparasitic c=2f
-XW9   WB     VSS    cparasitic c=2f
-XW10  GH     VSS    cparasitic c=1f
-XW11  SRC    VSS    cparasitic c=3f
-XW12  SRC_B  VSS    cparasitic c=3f
-XW13  SNK    VSS    cparasitic c=3f
-XW14  SNK_B  VSS    cparasitic c=3f
-XW15  H7     VSS    cparasitic c=1f
-XW16  K7     VSS    cparasitic c=1f
-XW17  LX     VSS    cparasitic c=2f
-XW18  OS     VSS    cparasitic c=2f
-XW19  H6     VSS    cparasitic c=2f
-XW20  Y6     VSS    cparasitic c=2f
-XW21  LIM    VSS    cparasitic c=5f
-XW22  D2     VSS    cparasitic c=5f
-XW23  PB2    VSS    cparasitic c=5f
-XW24  OUT    VSS    cparasitic c=5f
+XC1   EN     VSS    cparasitic c=3f
+XC2   PL     VSS    cparasitic c=3f
+XC3   RY     VSS    cparasitic c=1f
+XC4   RX     VSS    cparasitic c=3f
+XC5   RS     VSS    cparasitic c=1f
+XC6   G6     VSS    cparasitic c=2f
+XC7   G7     VSS    cparasitic c=2f
+XC8   WA     VSS    cparasitic c=2f
+XC9   WB     VSS    cparasitic c=2f
+XC10  WH     VSS    cparasitic c=1f
+XC11  SRC    VSS    cparasitic c=3f
+XC12  SRC_B  VSS    cparasitic c=3f
+XC13  SNK    VSS    cparasitic c=3f
+XC14  SNK_B  VSS    cparasitic c=3f
+XC15  H7     VSS    cparasitic c=1f
+XC16  K7     VSS    cparasitic c=1f
+XC17  LX     VSS    cparasitic c=2f
+XC18  OS     VSS    cparasitic c=2f
+XC19  H6     VSS    cparasitic c=2f
+XC20  Y6     VSS    cparasitic c=2f
+XC21  LIM    VSS    cparasitic c=5f
+XC22  D2     VSS    cparasitic c=5f
+XC23  PB2    VSS    cparasitic c=5f
+XC24  OUT    VSS    cparasitic c=5f
+XC25  CLB    VSS    cparasitic c=1f
+XC26  CL     VSS    cparasitic c=2f
+XC27  SKP    VSS    cparasitic c=1f
 
 .ends ambrel_limit
