@@ -48,7 +48,7 @@ cload    out     0        10p
 * ----------------------------------------------------------------------------
 * Each ramp takes OUT to 0.25 V from either rail at the nominal gain.
 .control
-tran 2u 4.1m
+tran 5u 4.1m
 let cms_base = v(cms)[0]
 let out_low = 0.4
 let out_high = vecmax(v(vdd33)) - 0.4
@@ -89,7 +89,7 @@ set aol_high_g10 = "$aol_high"
 .control
 alterparam gsel=1
 reset
-tran 2u 4.1m
+tran 5u 4.1m
 let cms_base = v(cms)[0]
 let out_low = 0.4
 let out_high = vecmax(v(vdd33)) - 0.4

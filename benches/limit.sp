@@ -26,12 +26,12 @@ vmid     mid     0        {vdd/2}
 * ----------------------------------------------------------------------------
 * sense, load and fault
 * ----------------------------------------------------------------------------
-* The fault lasts from 100 us to 250 us. Over the same time the sense sits
+* The fault lasts from 60 us to 190 us. Over the same time the sense sits
 * push below REF, so that the loop pushes OUT up into the fault, or above it
 * for a negative push. OUT reaches the load through a 0 V source, so the
 * figure is the driver's own current and not the load's.
 rref     mid     ref      10k
-vsense   sense   0        pwl(0 {vdd/2} 100u {vdd/2} 101u {vdd/2-push} 250u {vdd/2-push} 251u {vdd/2})
+vsense   sense   0        pwl(0 {vdd/2} 60u {vdd/2} 61u {vdd/2-push} 190u {vdd/2-push} 191u {vdd/2})
 rcms     sense   cms      10k
 xdut     cms ref pin en g40 loff vdd33 vdd12 0  ambrel
 cloff    loff    0        20f
@@ -39,7 +39,7 @@ vpin     pin     out      0
 rload    out     mid      100k
 cload    out     0        10p
 
-vfault   fault   0        pwl(0 0 100u 0 100.001u 1 250u 1 250.001u 0)
+vfault   fault   0        pwl(0 0 60u 0 60.001u 1 190u 1 190.001u 0)
 bvss     on_vss  0        v = v(fault) * {to_vss}
 bvdd     on_vdd  0        v = v(fault) * {to_vdd}
 bmid     on_mid  0        v = v(fault) * {to_mid}
@@ -54,6 +54,9 @@ smid     out     mid      on_mid 0  swfault
 * faults, one transient each
 * ----------------------------------------------------------------------------
 .control
+* fault times for fault_case.ngs
+let fault_on = 60e-6
+let fault_off = 190e-6
 set held = ""
 set flagged = 0
 set settle_worst = 0
@@ -65,12 +68,12 @@ set case = short_vss
 alterparam to_vss = 1
 alterparam push = 0.1
 reset
-tran 20n 500u 0 100n
+tran 20n 400u 0 100n
 .endc
 .include measure/fault_case.ngs
 .include measure/settle.ngs
 .control
-let recovery_us = (settle_time - 250e-6) * 1e6
+let recovery_us = (settle_time - fault_off) * 1e6
 echo "recovery_{$case}_us = $&recovery_us"
 .endc
 
@@ -81,12 +84,12 @@ alterparam to_vss = 0
 alterparam to_vdd = 1
 alterparam push = -0.1
 reset
-tran 20n 500u 0 100n
+tran 20n 400u 0 100n
 .endc
 .include measure/fault_case.ngs
 .include measure/settle.ngs
 .control
-let recovery_us = (settle_time - 250e-6) * 1e6
+let recovery_us = (settle_time - fault_off) * 1e6
 echo "recovery_{$case}_us = $&recovery_us"
 .endc
 
@@ -97,12 +100,12 @@ alterparam to_vdd = 0
 alterparam to_mid = 1
 alterparam push = 0.1
 reset
-tran 20n 500u 0 100n
+tran 20n 400u 0 100n
 .endc
 .include measure/fault_case.ngs
 .include measure/settle.ngs
 .control
-let recovery_us = (settle_time - 250e-6) * 1e6
+let recovery_us = (settle_time - fault_off) * 1e6
 echo "recovery_{$case}_us = $&recovery_us"
 .endc
 
@@ -112,12 +115,12 @@ set case = mid_down
 alterparam to_mid = 1
 alterparam push = -0.1
 reset
-tran 20n 500u 0 100n
+tran 20n 400u 0 100n
 .endc
 .include measure/fault_case.ngs
 .include measure/settle.ngs
 .control
-let recovery_us = (settle_time - 250e-6) * 1e6
+let recovery_us = (settle_time - fault_off) * 1e6
 echo "recovery_{$case}_us = $&recovery_us"
 .endc
 
@@ -126,7 +129,7 @@ compose currents values $held
 let current_max_ua = vecmax(currents)
 let current_min_ua = vecmin(currents)
 let flag_cases = $flagged
-let recovery_us = ($settle_worst - 250e-6) * 1e6
+let recovery_us = ($settle_worst - fault_off) * 1e6
 print current_max_ua current_min_ua flag_cases recovery_us
 
 * ----------------------------------------------------------------------------

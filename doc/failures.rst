@@ -217,3 +217,73 @@ below the 20 uA floor. The sinking replica's drain now hangs one PMOS Vgs
 below OUT, so its DIBL follows M6 in every fault. The limit bench reads
 within 3 % between the short to VDD33 and the sink at mid-rail at every
 corner.
+
+20 Operating points lost with the limit in place
+=================================================
+
+With the limit's latches and hold loops in the driver, ngspice's Newton
+search, gmin stepping and source stepping all failed for every bench with
+EN high, and the default transient fallback stopped after 10 us, before
+WAKE had fallen. The operating points that it left were wrong: at slow_cold
+the noise bench read 21.9 uV and the psrr bench 44 dB at 1 kHz, with WAKE
+high and the sinking mode half engaged. Newton converged at once from a
+full set of guesses taken from a settled state, so the solution itself was
+sound. With the first limit (note 22), a fallback with the supplies ramped
+in 20 us failed in the follower,
+gain and ripple benches, and Newton first from the cell's guesses left a
+state from which the fallback failed in the function and noise benches.
+With the limit as built, every operating point is the state after 300 us
+of transient with no Newton first. With the supplies at their DC value from the start, it
+failed in 3 of about 150 runs of the sign-off run (two gain samples and the
+limit bench at fast_hot, "timestep too small" at the pins or the lead-off
+timer); with the supplies ramped in 20 us it passed those and all other
+nominal runs but the ripple bench at slow_cold and fast_hot, which keeps
+the supply at its DC value. Both gave the same figures within 0.1 %, with
+1.52 uV at slow_cold for noise and 100.3 dB at 1 kHz for PSRR.
+
+21 Gain bench's DC sweep without a first point
+==============================================
+
+With that fallback, the first point of a DC sweep still failed ("timestep
+too small" at the EN shifter's input) at every mismatch sample where the
+plain operating point at the same input converged. The gain bench now ramps
+CMS across the range in 4 ms in a transient, and reads the endpoint slope
+on the ramp. At typ it reads 1.017 % at -10 and 0.943 % at -40, the DC
+sweep's 1.02 % and 0.94 %, and the measurement's known-answer cases were
+moved to ramps too.
+
+22 Limit modes held by the load alone
+=====================================
+
+At a fresh operating point with OUT at 0.4 V (the gain bench's low
+endpoint at -10, typ) the sinking mode was engaged with LIM high, PB2 at
+VDD33 and the open-loop gain 8 dB low. With M7 off, the window compared I6
+alone against I_LIM / 3, and the load's 12.5 uA read 22.5 uA on the M6
+replica, whose drain sits near 2.5 V against M6's 0.4 V. The mode could
+thus never let go while the load sank that much, and LOFF would have
+flagged an electrode in place. The sourcing mode had the same fault at the
+top of the range (release at I6 = 0.7 I7 against I6 = I_LIM - 12.5 uA).
+The sinking mode now holds only while the clamp on D2 conducts, that is
+while the loop asks for more than I_LIM, and its engaging offset is near
+2 I_LIM; the sourcing mode lets go at I6 = I7 / 4. The gain bench reads LIM
+at fresh operating points at both endpoints and both gains, inside the
+limit_linear row, and reads 0.0006 % at typ.
+
+23 Sinking mode dropped while the clamp settled
+===============================================
+
+With the hold on the clamp, the short to VDD33 stopped at 100.66 us with
+"timestep too small" at typ. On engaging, the clamp pulled D2 from 1.5 V to
+0.31 V before its gate fell back, so the clamp went idle, WB fell and the
+mode let go with the fault still there. The clamp detector's idle edge is
+now delayed by 1 pF on its I_REF / 8 pull-up, about 6 us, which covers
+stage 1 bringing D2 back; the limit bench then held 30.9 uA in that case
+at typ.
+
+24 Lead-off timer of narrow rhigh
+=================================
+
+The deglitch resistor first used 0.5 um wide rhigh segments. In the limit
+and loff benches at some samples the timer node went to NaN and the run
+stopped with "timestep too small". The segments are now 1 um wide and
+400 um long (6.1 MOhm in all), after which those runs completed.
