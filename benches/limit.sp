@@ -6,7 +6,7 @@
 .include ../spice/ambrel.spice
 .param vdd=3.3 vdd12=1.2
 .param push=0.1 to_vss=0 to_vdd=0 to_mid=0 supply_from={vdd} en_high=0
-.option reltol=1e-4
+.option reltol=1e-4 vntol=1e-5
 
 * ----------------------------------------------------------------------------
 * supplies and pins
@@ -39,14 +39,12 @@ vpin     pin     out      0
 rload    out     mid      100k
 cload    out     0        10p
 
-vfault   fault   0        pwl(0 0 60u 0 60.001u 1 190u 1 190.001u 0)
-bvss     on_vss  0        v = v(fault) * {to_vss}
-bvdd     on_vdd  0        v = v(fault) * {to_vdd}
-bmid     on_mid  0        v = v(fault) * {to_mid}
-svss     out     0        on_vss 0  swfault
-svdd     out     vdd33    on_vdd 0  swfault
-smid     out     mid      on_mid 0  swfault
-.model   swfault sw       vt=0.5 vh=0.1 ron=1 roff=1t
+* Each fault is a conductance of 1 S, 1 Ohm, that rises and falls in
+* 100 ns, smooth for the simulator where an ideal switch stopped the step.
+vfault   fault   0        pwl(0 0 60u 0 60.1u 1 190u 1 190.1u 0)
+bfvss    out     0        i = v(out) * v(fault) * {to_vss}
+bfvdd    out     vdd33    i = (v(out) - v(vdd33)) * v(fault) * {to_vdd}
+bfmid    out     mid      i = (v(out) - v(mid)) * v(fault) * {to_mid}
 
 .save v(out) i(vpin) v(xdut.lim) v(loff) v(vdd33) v(vdd12) v(xdut.xamp.xlimit.rx)
 

@@ -39,18 +39,21 @@ extracted by Magic. The corners are given in section 3.
 The driver's pins, in the order of the ``ambrel`` subcircuit, are listed
 below.
 
-======  ============  ===========================================================
-Pin     Direction     Function
-======  ============  ===========================================================
-CMS     input         front end's common-mode sense, from a 10 kOhm source
-REF     input         mid-rail reference, from a 10 kOhm source
-OUT     output        reference electrode, floating while disabled
-EN      input, 1.2 V  enable, active high
-G40     input, 1.2 V  gain select, high for -40, low for -10
-VDD33   supply        3.0 to 3.6 V
-VDD12   supply        1.08 to 1.32 V, core supply for the pin shifters
-VSS     supply        ground
-======  ============  ===========================================================
+======  ==============  =========================================================
+Pin     Direction       Function
+======  ==============  =========================================================
+CMS     input           front end's common-mode sense, from a 10 kOhm source
+REF     input           mid-rail reference, from a 10 kOhm source
+OUT     output          reference electrode, floating while disabled
+EN      input, 1.2 V    enable, active high
+G40     input, 1.2 V    gain select, high for -40, low for -10
+LOFF    output, 1.2 V   lead-off flag, high once the output current has been
+                        limited for longer than the deglitch time (section 6);
+                        drives one core gate and 20 fF of wire
+VDD33   supply          3.0 to 3.6 V
+VDD12   supply          1.08 to 1.32 V, core supply for the pin shifters and LOFF
+VSS     supply          ground
+======  ==============  =========================================================
 
 3 Operating conditions
 ======================
@@ -229,11 +232,20 @@ WAKE high            gain switch closed whatever G40 says, gain -10
 WAKE falls           a set time after the bias is up, gain follows G40
 G40 change           OUT steps by the change of gain times (CMS - REF)
 VDD12 absent         both shifters hold their outputs low: EN = 0, G40 = 0
+Fault saturates      the limit engages, holds the output current near I_LIM
+the amplifier        and raises LIM; it lets go once the fault is gone
+LIM high for longer  LOFF rises
+than the deglitch
+EN low or WAKE high  LOFF low at once, the deglitch starts afresh
+VDD33 absent or      LOFF held low from VDD12
+ramping
 ===================  ==========================================================
 
 The start-up bench ramps VDD33 from 0 in 10 us with EN and G40 high, and
-reads the time until OUT stays within 1 % of mid-rail. Its figures are listed
-below.
+reads the time until OUT stays within 1 % of mid-rail. The start-up row is
+judged with the sense at REF: CMS, REF and the load's mid-rail all follow
+VDD33 / 2 through their resistors, so OUT's target is mid-rail at either
+gain. Its figures are listed below.
 
 ===============================  =======  =========  ========  ========
 Start-up at -40, startup bench   typ      slow_cold  fast_hot  Limit
@@ -254,10 +266,18 @@ load. Its figures are listed below.
 ===============================  =======  =========  ========  ========
 Enable bench, gain -40           typ      slow_cold  fast_hot  Limit
 ===============================  =======  =========  ========  ========
-EN to OUT in the 1 % band (us)   16.6     25.3       10.0      50
-EN to WAKE's fall (us)           18.2     28.7       10.4
-Step at OUT when EN falls (mV)   540      596        476
+EN to OUT in the 1 % band (us)   @SS_T@  @SS_SC@    @SS_FH@   50
+EN to WAKE's fall (us)           @WK_T@  @WK_SC@    @WK_FH@
+Same, sense 2.5 mV off REF (us)  @OF_T@  @OF_SC@    @OF_FH@
+OUT's offset in that case (mV)   @OM_T@  @OM_SC@    @OM_FH@
+Step at OUT when EN falls (mV)   @ST_T@  @ST_SC@    @ST_FH@
 ===============================  =======  =========  ========  ========
+
+With the sense 2.5 mV off REF, OUT ends 100 mV off mid-rail at -40, and
+start-up on a steady supply takes longer, because WAKE's fall leaves a step
+of about 75 mV that settles at the bandwidth of the -40 loop. That case is
+printed at every corner (third line) and judged by no row; the start-up row
+holds the sense at REF.
 
 When EN falls, the output NMOS turns off last and pulls OUT down by about
 0.6 V into 10 pF before OUT floats back into its load. Into the electrode's

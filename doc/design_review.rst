@@ -380,3 +380,176 @@ The reader also checked and found holding: the 20 MHz ripple on PB2
 hundreds of kHz), PSRR at 1 kHz, the bias core's own loop, the start-up
 device's firing with NB held low, and the capacitors' voltage (about 1 V),
 leakage and area.
+
+6 Sixth round, the second version
+=================================
+
+The signed-off driver was reviewed again from its netlists, benches and
+held-out use cases, and the plan of the second version (the output current
+limit and the lead-off flag, architecture section 7) was given, with the
+specification and the measured figures, to one reader who had no part in
+it. The reader worked by hand from the kit's files and ran no simulation.
+V1 to V5 are that reader's findings, V6 to V8 come from the runs. The plan
+was fixed, and no requirement was eased. The figures below come from
+``signoff run signoff/ambrel.toml`` on the schematic of the limit and the
+lead-off cells, with the bias and both stages drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - decision
+     - covered by
+   * - V1
+     - Replicas of M6 and M7 with fixed drains misread the output current
+       by gds times the distance of OUT from their drain voltage, 28 uA at
+       typ and 43 uA at fast_hot at the ends of the output range, so a
+       current threshold low enough for a 50 uA limit engages inside the
+       range and the modes cycle. A holding replica at 0.5 V of drain
+       against M6's 3.6 V raises the held current by about 37 %.
+     - serious
+     - The limit engages on saturation only, a coarse window on D2 (I6
+       below I7/2 or above 2 I7 plus about 2 I_LIM). The sinking replica's
+       drain hangs one PMOS Vgs below OUT, so its DIBL follows M6 in every
+       sink fault. The modes let go on the fault's end and not on a load
+       (design failures, note 22).
+     - gain bench: LIM at both ends of the output range on the ramp and at
+       fresh operating points, @LINEAR@; limit bench: the short to VDD33
+       within @SPREAD@ of the other faults.
+   * - V2
+     - At N = 10 the replicas' mismatch is about 5.2 uA sigma at fast_hot,
+       which leaves no room between an 18 uA engagement and a 50 uA limit.
+     - serious
+     - As V1, and the held current comes from replicas carrying I_LIM/N,
+       whose error scales with I_LIM.
+     - limit bench on ten samples at every corner in CI (limit_current
+       @LCUR@, limit_floor @LFLOOR@), and 100 samples at slow_cold and
+       fast_hot outside CI (``mismatch.rst``).
+   * - V3
+     - With VDD33 absent and VDD12 up, the LOFF inverter's PMOS pulls LOFF
+       to VDD12, a false flag on every power-up.
+     - moderate
+     - An hv NMOS gated by VDD33 in series with the pull-up, and an hv NMOS
+       on LOFF turned on from VDD12 while VDD33 is absent.
+     - power_up bench (loff_power @LPOWER@) and deglitch bench at every
+       corner in CI.
+   * - V4
+     - The reference's spread was wrong: Vgs/R spans about 1.67 times over
+       the locked corners and 1.9 times at the crossings.
+     - moderate
+     - Budgeted at 1.9 times and centred near 30 uA.
+     - limit bench at every corner in CI (held @HELD@ nominal over the
+       three corners) and at the crossings outside CI (``crossings.rst``).
+   * - V5
+     - At gain -40 a sense 100 mV off REF asks OUT to move 4 V, so after
+       the fault is removed the driver stays saturated and recovery never
+       ends.
+     - moderate
+     - The sense returns to REF as the fault is removed, and the short at
+       mid-rail runs in both directions.
+     - limit bench, limit_recovery at every corner in CI, @RECOV@.
+   * - V6
+     - A short to VDD33 drew 45.8 mA at typ and a short to VSS 0.21 mA, and
+       the loop tolerates only 150 Ohm in series, so the protective
+       resistor for a patient's limits cannot be fitted.
+     - serious
+     - The output current limit (architecture section 7).
+     - limit bench and its rows at every corner in CI.
+   * - V7
+     - ``make typ``, the README's main job, exited 2 on a fresh clone,
+       because it simulated the drawn cells before any layout was built.
+     - moderate
+     - Every make target builds what it simulates, and the README's "Use"
+       section opens with the main job and the tests.
+     - ``make typ`` and ``make test`` run once on a fresh clone with an
+       empty HOME: @V7@.
+   * - V8
+     - With the sense 2.5 mV off REF, start-up on a steady supply took
+       64 us at slow_cold (39 us at typ), because WAKE's fall leaves a
+       75 mV step that settles at the -40 loop's bandwidth. The start-up
+       row holds the sense at REF, and the datasheet did not say so.
+     - moderate
+     - The datasheet states the start-up row's condition and gives both
+       times. No row is made of the offset case.
+     - enable bench, offset case printed at every corner in CI: @V8@.
+
+The reader also checked these and found them holding: the replica's gate
+adds about 0.1 pF to D2 beside 51 pF of Cc, the replica's overlap costs
+about 0.2 dB of the 1 MHz stretch row, the supply current stays near
+240 uA, the deglitch's spread fits 5 to 50 us, the sourcing mode engages
+at enable and lets go as OUT follows its load, and the loff bench costs a
+few minutes a corner.
+
+7 Seventh round, the limit as built
+===================================
+
+The limit as built (architecture section 7 as revised, with the netlists of
+the limit, the lead-off flag and stage 2) was given to one reader who had
+no part in it. The reader worked by hand from the netlists and the kit's
+files and ran no simulation. The findings came after the sign-off run of
+this version had started, and none is fixed in it: each stays open in
+``signoff/pending`` for the next step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - decision
+     - covered by
+   * - L1
+     - A sourcing load between I7/2 and 3 I7/4 (85 to 128 uA at typ, for
+       example 16.5 kOhm to VSS at mid-rail) engages the sourcing mode,
+       whose release threshold (I6 above I7/4) is then already met before
+       the lift has lowered I7, so the mode chatters until the loop has
+       driven D2 low. The engage and release thresholds overlap in I6 for
+       a given I7.
+     - serious
+     - Open. Proposed: hold the sourcing mode for a minimum time after it
+       engages (a delayed copy of SRC), so that the lift and the loop
+       settle before the release threshold applies.
+     - Not covered: no bench runs a soft sourcing fault. Open in
+       ``signoff/pending``.
+   * - L2
+     - On engaging the sinking mode the clamp holds D2 near 0 V for about
+       2 us; stage 1 then needs 52 pF times the held D2 over its tail
+       current to bring D2 back, about 6.8 us at slow_cold with the tail at
+       its budget floor, against the clamp detector's delay of about 7.5 us
+       there. The delay tracks the limit's reference and the recovery the
+       main bias, so the margin shrinks from typ to slow_cold.
+     - serious
+     - Open. Proposed: charge the detector's capacitor from a mirror of
+       the stage-1 bias, for at least twice the recovery at slow_cold, and
+       bound Y6's upward swing.
+     - Limit bench on ten samples at slow_cold in CI (every sinking case
+       held); the margin itself is not measured. Open in
+       ``signoff/pending``.
+   * - L3
+     - With VDD33 at 3.6 V and OUT at VDD33 - 0.4 V the load alone sinks
+       14 uA; with the M6 replicas' drains near 1.5 V against M6's 3.2 V,
+       the sourcing mode may not let go when I_LIM is near the 20 uA floor.
+     - moderate
+     - Open. Proposed: release at I6 above I7/8, together with L1's fix.
+     - Gain bench reads LIM at fresh operating points at both endpoints at
+       the locked corners only. Open in ``signoff/pending``.
+   * - L4
+     - A linear sink fault carries up to I7 plus 25 times the limit's
+       reference current before the limit engages, about 400 uA at
+       fast_hot, not the I7 that the plan stated.
+     - minor
+     - The plan and the datasheet state the bound as built (section 6.1).
+     - By hand from the window's sizes.
+
+The reader also checked and found holding: no current path and no
+floating node with EN low, the reference's start-up, the comparators'
+polarities and logic, no engagement inside the output range with the
+specification's load, the sinking replica's headroom at the mid-rail short,
+the two modes never engaging together, and the lead-off flag's polarity,
+deglitch and VDD33-absent hold. Not checked by the reader: the stability
+of the lift and clamp loops, the centring of I_LIM, and mismatch beyond
+sigma estimates.

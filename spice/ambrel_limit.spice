@@ -33,12 +33,14 @@ XOFF2 PL     EN     VDD33  VDD33  sg13_hv_pmos w=1u   l=0.5u
 * Both comparator nodes rise into their mode, so a DC search that starts
 * from low nodes finds both modes off.
 
-* sourcing, WA rises while I6 < I7 / 2 and falls once I6 > I7 / 4. While
-* holding, I7 is I_LIM, and a fault leaves I6 near zero; a load alone leaves
-* I6 = I_LIM - I_load, above I_LIM / 4 for the specification's 12.5 uA.
+* sourcing, WA rises while I6 < I7 / 2 and, once the mode has held for its
+* minimum time, falls again once I6 > I7 / 8. While holding, I7 is I_LIM
+* and a fault leaves I6 near zero; a load alone leaves I6 = I_LIM - I_load,
+* above I_LIM / 8 for the 14 uA that the specification's load sinks at
+* 3.6 V even with the replicas' drains far from M6's.
 XWAP  WA     PB2    VDD33  VDD33  sg13_hv_pmos w=3.6u l=2u      $ 1/100 of M7
 XWAN  WA     D2     VSS    VSS    sg13_hv_nmos w=6u   l=1u      $ 2/100 of M6
-XWAH  WA     D2     WH     VSS    sg13_hv_nmos w=6u   l=1u      $ 2/100 more while sourcing
+XWAH  WA     D2     WH     VSS    sg13_hv_nmos w=18u  l=1u      $ 6/100 more while sourcing
 XWHS  WH     SRC    VSS    VSS    sg13_hv_nmos w=4u   l=0.5u
 XWAE  WA     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
 XCWA  WA     VSS    cap_cmim w=8u l=8u                        $ 0.1 pF swamps gate coupling
@@ -61,9 +63,13 @@ XWBE  WB     EN_B   VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
 XCWB  WB     VSS    cap_cmim w=8u l=8u
 
 * modes
-XSRP1 SRC_B  WA     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u      $ NAND of EN and WA, long L for the slow WA
+XSRP1 SRP    WA     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u      $ SRC_B = NOT(EN AND (WA OR (SRC AND SDB)))
+XSRP3 SRC_B  SRC    SRP    VDD33  sg13_hv_pmos w=0.3u l=2u
+XSRP4 SRC_B  SDB    SRP    VDD33  sg13_hv_pmos w=0.3u l=2u
 XSRP2 SRC_B  EN     VDD33  VDD33  sg13_hv_pmos w=0.3u l=2u
-XSRN1 SRC_B  WA     SRN    VSS    sg13_hv_nmos w=0.3u l=2u
+XSRN1 SRC_B  WA     SRN    VSS    sg13_hv_nmos w=0.3u l=2u      $ long L for the slow WA
+XSRN3 SRC_B  SRC    SRM    VSS    sg13_hv_nmos w=0.3u l=2u
+XSRN4 SRM    SDB    SRN    VSS    sg13_hv_nmos w=0.3u l=2u
 XSRN2 SRN    EN     VSS    VSS    sg13_hv_nmos w=0.3u l=2u
 XSRIP SRC    SRC_B  VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
 XSRIN SRC    SRC_B  VSS    VSS    sg13_hv_nmos w=0.3u l=1u
@@ -79,6 +85,18 @@ XLP1  LIM    SRC_B  VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u      $ NAND, LIM is e
 XLP2  LIM    SNK_B  VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
 XLN1  LIM    SRC_B  LN     VSS    sg13_hv_nmos w=0.3u l=1u
 XLN2  LN     SNK_B  VSS    VSS    sg13_hv_nmos w=0.3u l=1u
+
+* minimum hold of the sourcing mode: SD charges on I_REF / 8 while sourcing
+* and clears at once otherwise, so SDB holds the mode for about 8 us after
+* it engages. A soft sourcing fault engages the mode while the amplifier
+* is still linear, and the hold lets the lift lower I7 and the loop drive
+* D2 down before the release threshold applies.
+XSDP  SDS    PL     VDD33  VDD33  sg13_hv_pmos w=0.5u l=4u      $ I_REF / 8
+XSDS  SD     SRC_B  SDS    VDD33  sg13_hv_pmos w=0.5u l=0.5u
+XSDN  SD     SRC_B  VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
+XCSD  SD     VSS    cap_cmim w=32u l=32u                      $ 1.5 pF
+XSDIP SDB    SD     VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
+XSDIN SDB    SD     VSS    VSS    sg13_hv_nmos w=0.3u l=1u
 
 * ----------------------------------------------------------------------------
 * sourcing, PB2 lifted until an M7 finger carries I_LIM / 36
@@ -112,12 +130,12 @@ XRZY  Y6Z    VSS    VSS    rhigh w=1u l=34u                  $ 50k, zero near 1.
 XPB2O PB2    SNK_B  VDD33  VDD33  sg13_hv_pmos w=4u   l=0.5u      $ M7 off while sinking
 
 * clamp detector: CL rises while the clamp carries more than I_REF / 8, and
-* falls about 6 us after the clamp goes idle. On engaging, the clamp pulls D2
+* falls about 12 us after the clamp goes idle, twice D2's return at slow_cold. On engaging, the clamp pulls D2
 * well below its held level before Y6 falls back, and stage 1 needs a few us
 * to bring D2 back up; the delay keeps the mode through that dip.
 XCLD  CLB    Y6     VSS    VSS    sg13_hv_nmos w=10u  l=1u      $ copy of XCLMP
 XCLP  CLB    PL     VDD33  VDD33  sg13_hv_pmos w=0.5u l=4u      $ I_REF / 8
-XCCL  CLB    VSS    cap_cmim w=26u l=26u                      $ 1 pF on I_REF / 8
+XCCL  CLB    VSS    cap_cmim w=36u l=36u                      $ 2 pF on I_REF / 8
 XCLE  CLB    EN     VDD33  VDD33  sg13_hv_pmos w=0.3u l=0.5u      $ idle high while disabled
 XCLIP CL     CLB    VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
 XCLIN CL     CLB    VSS    VSS    sg13_hv_nmos w=0.3u l=1u
@@ -129,7 +147,7 @@ XCLIN CL     CLB    VSS    VSS    sg13_hv_nmos w=0.3u l=1u
 * Without these guesses the search passed through half-engaged modes and
 * failed, or its fallback ended with PB2 partly lifted.
 .nodeset v(LX)={vdd} v(SRC)=0 v(SRC_B)={vdd} v(SNK)=0 v(SNK_B)={vdd}
-.nodeset v(WA)=0 v(WB)=0 v(Y6)=0 v(CL)=0 v(CLB)={vdd} v(LIM)=0
+.nodeset v(SD)=0 v(SDB)={vdd} v(WA)=0 v(WB)=0 v(Y6)=0 v(CL)=0 v(CLB)={vdd} v(LIM)=0
 .nodeset v(RX)=0.64 v(RY)=1.5 v(PL)={vdd-1} v(RS)=0
 
 * wire loads
@@ -160,5 +178,14 @@ XC24  OUT    VSS    cparasitic c=5f
 XC25  CLB    VSS    cparasitic c=1f
 XC26  CL     VSS    cparasitic c=2f
 XC27  SKP    VSS    cparasitic c=1f
+XC28  SRP    VSS    cparasitic c=1f
+XC29  SRM    VSS    cparasitic c=1f
+XC30  SDB    VSS    cparasitic c=2f
+XC31  SDS    VSS    cparasitic c=1f
+XC32  SRN    VSS    cparasitic c=1f
+XC33  SKN    VSS    cparasitic c=1f
+XC34  LN     VSS    cparasitic c=1f
+XC35  LXZ    VSS    cparasitic c=1f
+XC36  Y6Z    VSS    cparasitic c=1f
 
 .ends ambrel_limit

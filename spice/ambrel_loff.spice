@@ -78,5 +78,19 @@ XW5     GATE_B    VSS       cparasitic c=2f
 XW6     UP        VSS       cparasitic c=1f
 XW7     LOFF      VSS       cparasitic c=3f
 XW8     ABSENT    VSS       cparasitic c=1f
+XW9     SCHMITT_P VSS       cparasitic c=1f
+XW10    SCHMITT_N VSS       cparasitic c=1f
+XW11    OFF_MID   VSS       cparasitic c=1f
+XW12    DRIVE_MID VSS       cparasitic c=1f
+XW13    GATE_MID  VSS       cparasitic c=1f
+XW14    T1        VSS       cparasitic c=1f
+XW15    T2        VSS       cparasitic c=1f
+XW16    T3        VSS       cparasitic c=1f
+XW17    T4        VSS       cparasitic c=1f
+XW18    T5        VSS       cparasitic c=1f
+XW19    T6        VSS       cparasitic c=1f
+XW20    T7        VSS       cparasitic c=1f
+XW21    T8        VSS       cparasitic c=1f
+XW22    T9        VSS       cparasitic c=1f
 
 .ends ambrel_loff

@@ -9,6 +9,11 @@ right-leg loop, where it works as a follower of the body, so its GBW is kept low
 hold settles it at gain -10 before the gain switch opens. Its output PMOS's gate line rides on 27 pF to VDD33,
 so that supply ripple above the loop's bandwidth stays off the electrode.
 
+An output current limit holds the electrode's current between 20 and 50 uA in any fault that saturates the
+amplifier (OUT shorted to either rail, or held at mid-rail against the loop), so that the driver can go on a
+patient, and a lead-off flag LOFF on the 1.2 V side rises once the limit has held for a deglitch time, which
+happens when the electrode comes off and mains on the body pushes the loop into the rails.
+
 ```
                VDD12 | VDD33
   EN  --> [shift EN ] -- ON, ON_B -----> [bias] -- PB1 -------------+-- PB2 ---------+
@@ -21,6 +26,12 @@ so that supply ripple above the loop's bandwidth stays off the electrode.
                            +-- [R1] --+-- T -- [R2] --+--------------------------------------------+
                            +-[Clead]--+               |
                                       +-[gain switch]-+   closed at -10 and while WAKE is high
+
+  D2, PB2, OUT --> [limit] window on D2 (M6 replica against M7 replica), its own Vgs/R reference;
+                           sourcing: lifts PB2 to I_LIM, sinking: clamps D2 at I_LIM and turns M7 off
+                      | LIM (3.3 V)
+                      v
+                   [loff]  RC deglitch, Schmitt trigger, low while EN is low or WAKE high --> LOFF (1.2 V)
 ```
 
 ## 1 Results
@@ -59,6 +70,7 @@ The driver's pins, in the order of the `ambrel` subcircuit, are listed below.
 | OUT | output | reference electrode, floating while disabled |
 | EN | input, 1.2 V | enable, active high |
 | G40 | input, 1.2 V | gain select, high for -40 and low for -10 |
+| LOFF | output, 1.2 V | lead-off flag, high once the output current has been limited for longer than the deglitch time; drives one core gate and 20 fF |
 | VDD33 | supply | 3.0 to 3.6 V |
 | VDD12 | supply | core supply, 1.08 to 1.32 V |
 | VSS | supply | ground |
@@ -69,9 +81,16 @@ at typ and 35 us at slow_cold.
 
 ## 3 Use
 
+On a fresh clone, these two commands do all the set-up (the Python modules, the drawn cells) and then the work:
+
+```
+make typ     # the main job: every bench on the whole driver at typical, printing its figures
+make test    # the known-answer tests that .ci/run calls
+```
+
 The project needs these tools, all found on the machine: `signoff` (the project's sign-off command), ngspice 45
 with OSDI, Magic, Icarus Verilog 13 (`iverilog`, `vvp`), the IHP SG13G2 PDK under `$PDK_ROOT`, python3 with the
-klayout module and matplotlib, make and patch. Only a
+klayout module and matplotlib (which `make` installs with pip when they are missing), make and patch. Only a
 `signoff run` whose last line reads SIGNOFF PASS is signed off. While `signoff/pending` holds rows, the verdict
 of `signoff/ambrel.toml` is at best SIGNOFF OPEN.
 
@@ -80,10 +99,10 @@ The make targets below build, check and record the design.
 | command | what it does |
 |---|---|
 | `make build` | draws the three cells with Magic into `build/layout` |
-| `make test` | known-answer cases of the bench measurements, the layout rule script and the GDS fix |
-| `make typ` | every bench on the whole driver at typical, printing its figures |
+| `make test` | known-answer cases of the bench measurements, the layout rule script, the GDS fix, the model and the datasheet scripts |
+| `make typ` | every bench on the whole driver at typical, printing its figures (builds the drawn cells first) |
 | `make bench BENCH=rld CORNER=fast_hot` | one bench at one corner |
-| `make mismatch` | 100 mismatch samples of gain, start-up and the ladder, recorded in `doc/mismatch.rst` |
+| `make mismatch` | 100 mismatch samples of gain, start-up, the ladder and the limit, recorded in `doc/mismatch.rst` |
 | `make crossings` | each block's shortest benches at the crossings of the ranges, recorded in `doc/crossings.rst` |
 | `make inn-sweep` | loop margin against added SUM capacitance, recorded in `doc/sweeps.rst` |
 | `make ecg` | one second of ECG common mode on the model at typ, recorded in `doc/ecg.rst` |
@@ -101,7 +120,7 @@ The folders are listed below.
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a file: `ambrel_bias`, `ambrel_stage1`, `ambrel_stage2`, `ambrel_ladder`, `ambrel_ls`, and the levels `ambrel_opamp` and `ambrel` |
+| `spice/` | one subcircuit a file: `ambrel_bias`, `ambrel_stage1`, `ambrel_stage2`, `ambrel_ladder`, `ambrel_ls`, `ambrel_limit`, `ambrel_loff`, and the levels `ambrel_opamp` and `ambrel` |
 | `layout/` | one Magic Tcl script a drawn cell, the GDS fix for Magic's rhigh, the project's own LU.b and wide-metal script, and the plot script |
 | `benches/` | the ngspice decks, their shared measurements in `measure/`, `stats.py` and the configuration of the runs outside CI |
 | `model/` | the real-number model, its step and ECG testbenches, the model bench and its measurements |
