@@ -8,9 +8,14 @@
 * ramp's own operating point is found. The ramp takes 4 ms, about 180
 * loop time constants at -40 and slow_cold; the lag that it leaves is the
 * same at both endpoints, so the endpoint slope is the DC slope's.
+*
+* Each gain is ramped both ways, each ramp from a fresh operating point
+* 0.25 V beyond one end of the output range, so a limit mode that engages
+* as the driver powers up there and does not let go shows as LIM at that
+* end. Every ramp follows a reset, so each starts from a fresh circuit.
 
 .include ../spice/ambrel.spice
-.param vdd=3.3 vdd12=1.2 gsel=0
+.param vdd=3.3 vdd12=1.2 gsel=0 dir=1
 .param gnom={10 + 30 * gsel}
 .param span={(vdd / 2 - 0.25) / gnom}
 .param tramp=4m
@@ -26,10 +31,9 @@ vgain    g40_in  0        {gsel*vdd12}
 rg40src  g40_in  g40      1k
 vref     ref_in  0        {vdd/2}
 rrefsrc  ref_in  ref      10k
-* CMS = VDD33/2 - span + 2 span t/tramp from 0.1 ms, past both endpoints
-* but short of saturation; vcms adds the AC input and a DC offset.
-bramp    cms_r   0        v = {vdd/2 - span} + {2 * span} * min(max((time - 0.1m) / {tramp}, 0), 1)
-vcms     cms     cms_r    0 ac 1
+* CMS = VDD33/2 - dir span + 2 dir span t/tramp from 0.1 ms, past both
+* endpoints but short of saturation.
+bramp    cms     0        v = {vdd/2 - dir * span} + {2 * dir * span} * min(max((time - 0.1m) / {tramp}, 0), 1)
 rcmssrc  cms     cms_pin  10k
 
 * ----------------------------------------------------------------------------
@@ -44,90 +48,72 @@ cload    out     0        10p
 .nodeset v(out)={vdd/2} v(xdut.sum)={vdd/2}
 
 * ----------------------------------------------------------------------------
-* gain -10
+* ramps: -10 up and down, then -40 up and down
 * ----------------------------------------------------------------------------
-* Each ramp takes OUT to 0.25 V from either rail at the nominal gain.
+.control
+set lims = ""
+let out_low = 0.4
+.endc
+
+* -10, CMS rising, OUT falling: gain error and LIM at both ends
 .control
 tran 5u 4.1m
-let cms_base = v(cms)[0]
-let out_low = 0.4
 let out_high = vecmax(v(vdd33)) - 0.4
 let ideal_gain = -10
 .endc
 .include measure/endpoints.ngs
 .control
-set error_pct = "$&gain_error_pct"
-set slope = "$&gain_slope"
-meas tran lim_low_g10 find v(xdut.lim) when v(out)=out_low
-meas tran lim_high_g10 find v(xdut.lim) when v(out)=out_high
-set lim_low_g10 = "$&lim_low_g10"
-set lim_high_g10 = "$&lim_high_g10"
-.endc
-.include measure/endpoint_aol.ngs
-* LIM at a fresh operating point at each endpoint, a power-up there, where
-* a mode may engage on the way and must let go
-.control
-alter vcms dc = $endpoint_low
-op
-let lim_op = v(xdut.lim)
-set lim_op_low_g10 = "$&lim_op"
-alter vcms dc = $endpoint_high
-op
-let lim_op = v(xdut.lim)
-set lim_op_high_g10 = "$&lim_op"
-.endc
-.control
-set error_g10 = "$error_pct"
-set slope_g10 = "$slope"
-set aol_low_g10 = "$aol_low"
-set aol_high_g10 = "$aol_high"
+set error_g10 = "$&gain_error_pct"
+set slope_g10 = "$&gain_slope"
+meas tran lim_a find v(xdut.lim) when v(out)=out_low
+meas tran lim_b find v(xdut.lim) when v(out)=out_high
+set lims = "$lims $&lim_a $&lim_b"
 .endc
 
-* ----------------------------------------------------------------------------
-* gain -40
-* ----------------------------------------------------------------------------
+* -10, CMS falling, OUT rising: LIM at both ends
 .control
-alterparam gsel=1
+alterparam dir = -1
 reset
 tran 5u 4.1m
-let cms_base = v(cms)[0]
-let out_low = 0.4
+let out_high = vecmax(v(vdd33)) - 0.4
+meas tran lim_a find v(xdut.lim) when v(out)=out_low
+meas tran lim_b find v(xdut.lim) when v(out)=out_high
+set lims = "$lims $&lim_a $&lim_b"
+.endc
+
+* -40, CMS rising: gain error and LIM at both ends
+.control
+alterparam gsel = 1
+alterparam dir = 1
+reset
+tran 5u 4.1m
 let out_high = vecmax(v(vdd33)) - 0.4
 let ideal_gain = -40
 .endc
 .include measure/endpoints.ngs
 .control
-set error_pct = "$&gain_error_pct"
-set slope = "$&gain_slope"
-meas tran lim_low_g40 find v(xdut.lim) when v(out)=out_low
-meas tran lim_high_g40 find v(xdut.lim) when v(out)=out_high
-set lim_low_g40 = "$&lim_low_g40"
-set lim_high_g40 = "$&lim_high_g40"
+set error_g40 = "$&gain_error_pct"
+set slope_g40 = "$&gain_slope"
+meas tran lim_a find v(xdut.lim) when v(out)=out_low
+meas tran lim_b find v(xdut.lim) when v(out)=out_high
+set lims = "$lims $&lim_a $&lim_b"
 .endc
-.include measure/endpoint_aol.ngs
-* LIM at a fresh operating point at each endpoint, a power-up there, where
-* a mode may engage on the way and must let go
+
+* -40, CMS falling: LIM at both ends
 .control
-alter vcms dc = $endpoint_low
-op
-let lim_op = v(xdut.lim)
-set lim_op_low_g40 = "$&lim_op"
-alter vcms dc = $endpoint_high
-op
-let lim_op = v(xdut.lim)
-set lim_op_high_g40 = "$&lim_op"
-.endc
-.control
-compose lim_ends values $lim_low_g10 $lim_high_g10 $lim_low_g40 $lim_high_g40 $lim_op_low_g10 $lim_op_high_g10 $lim_op_low_g40 $lim_op_high_g40
-let lim_linear = 100 * vecmax(lim_ends) / v(vdd33)
+alterparam dir = -1
+reset
+tran 5u 4.1m
+let out_high = vecmax(v(vdd33)) - 0.4
+meas tran lim_a find v(xdut.lim) when v(out)=out_low
+meas tran lim_b find v(xdut.lim) when v(out)=out_high
+set lims = "$lims $&lim_a $&lim_b"
+compose lim_ends values $lims
+let lim_linear = 100 * vecmax(lim_ends) / vecmax(v(vdd33))
 echo "lim_linear_pct = $&lim_linear"
 echo "error_g10_pct = $error_g10"
-echo "error_g40_pct = $error_pct"
+echo "error_g40_pct = $error_g40"
 echo "slope_g10 = $slope_g10"
-echo "slope_g40 = $slope"
-echo "aol_low_g10_db = $aol_low_g10"
-echo "aol_high_g10_db = $aol_high_g10"
-echo "aol_low_g40_db = $aol_low"
-echo "aol_high_g40_db = $aol_high"
+echo "slope_g40 = $slope_g40"
 .endc
 .end

@@ -337,7 +337,10 @@ ladder switches at -40 when G40 is high and WAKE is low. VDD33 moves OUT
 through the input-referred PSRR at 1 kHz, and the 20 MHz ripple is carried as
 a band around OUT, the ripple bench's transfer times the ripple's
 peak-to-peak. EN starts the bias after the bias start time, OUT floats until
-then, and WAKE holds the gain at -10 for the hold time.
+then, and WAKE holds the gain at -10 for the hold time. While the amplifier
+is saturated the model drives OUT with I_LIM in the direction of its push
+and raises LIM, and LOFF follows LIM after the deglitch times, low while EN
+is low or WAKE high.
 
 The model bench (``model/bench.py``, a signoff command) runs the block
 benches at each corner on the same netlists and writes the parameters. Their
@@ -409,14 +412,16 @@ planted faults are listed below.
 ==========================  ================  ========================================
 Configuration               Verdict           Planted faults
 ==========================  ================  ========================================
-signoff/ambrel.toml         SIGNOFF PASS      start-up device left out of the drawn
+signoff/ambrel.toml         @VERDICT@       start-up device left out of the drawn
                                               bias (fails startup); last R2 segment
                                               wired past its neighbour (fails
-                                              model_gain at typ and fast_hot)
-signoff/ambrel_bias.toml    SIGNOFF PASS
-signoff/ambrel_stage1.toml  SIGNOFF PASS      half of the pair drawn on INP (fails
+                                              model_gain); LIM's gate fed by SRC
+                                              where it needs SRC_B (fails
+                                              limit_linear)
+signoff/ambrel_bias.toml    @VB@
+signoff/ambrel_stage1.toml  @VS1@             half of the pair drawn on INP (fails
                                               LVS)
-signoff/ambrel_stage2.toml  SIGNOFF PASS
+signoff/ambrel_stage2.toml  @VS2@
 ==========================  ================  ========================================
 
 The project's own rows are the power-up of the shifters with VDD12 absent,
@@ -424,14 +429,17 @@ start-up on a steady supply and under mismatch (as a yield), the right-leg
 loop's margin, the follower into 230 pF, the ring after a kick into the
 body, WAKE at the rld bench's operating point, the noise of a lone rhigh
 against 4kTR (so that the noise row cannot pass on silent resistors), the
-model's gain, and the rule counts of the drawn cells.
+model's gain, the rule counts of the drawn cells, and the limit and
+lead-off rows of section 6.
 
 Runs outside CI were made once and are recorded with their commands:
-``make mismatch`` (``mismatch.rst``), ``make crossings`` (``crossings.rst``,
-every row met at the four crossings of the ranges), ``make inn-sweep``
-(``sweeps.rst``) and ``make ecg`` (``ecg.rst``).
+``make mismatch`` (``mismatch.rst``), ``make crossings`` (``crossings.rst``),
+``make inn-sweep`` (``sweeps.rst``) and ``make ecg`` (``ecg.rst``). @OUTSIDE@
 
-Open items are kept in ``signoff/pending``, which CI prints, and it holds
-none. Not checked at all are the model's right-leg dynamics and wake-up
-against the transistors, a body or cable capacitance above 230 pF, and a
-series resistance at OUT above 150 Ohm.
+Open items are kept in ``signoff/pending``, which CI prints. It holds the
+four cells that are still schematics (the limit, the lead-off flag, the
+ladder and the shifters), which the next step draws, and no row. Not
+checked at all are the model's right-leg dynamics and wake-up against the
+transistors, a body or cable capacitance above 230 pF, a series resistance
+at OUT above 150 Ohm, and a soft fault at OUT in CI (one run per corner
+outside CI, section 6.1).

@@ -489,9 +489,8 @@ few minutes a corner.
 The limit as built (architecture section 7 as revised, with the netlists of
 the limit, the lead-off flag and stage 2) was given to one reader who had
 no part in it. The reader worked by hand from the netlists and the kit's
-files and ran no simulation. The findings came after the sign-off run of
-this version had started, and none is fixed in it: each stays open in
-``signoff/pending`` for the next step.
+files and ran no simulation. L1 to L3 were fixed in the cell, and the
+runs named below were made on the fixed cell.
 
 .. list-table::
    :header-rows: 1
@@ -510,11 +509,17 @@ this version had started, and none is fixed in it: each stays open in
        driven D2 low. The engage and release thresholds overlap in I6 for
        a given I7.
      - serious
-     - Open. Proposed: hold the sourcing mode for a minimum time after it
-       engages (a delayed copy of SRC), so that the lift and the loop
-       settle before the release threshold applies.
-     - Not covered: no bench runs a soft sourcing fault. Open in
-       ``signoff/pending``.
+     - Fixed. The sourcing mode now holds for a minimum time after it
+       engages, about 8 us at typ (SD charging 1.5 pF on I_REF / 8), so
+       that the lift and the loop settle before the release threshold
+       applies.
+     - A scratch copy of the limit bench with the fault through a resistor
+       (16.5 kOhm at typ, 25 kOhm at slow_cold, 9 kOhm at fast_hot),
+       once per corner outside CI: at typ and slow_cold the mode engaged
+       once, held 30.5 and 24.4 uA with LIM high without a break from
+       20 us into the fault to its end, and let go after it; at fast_hot
+       the 9 kOhm fault drew 183 uA and left the amplifier linear, so no
+       mode engaged (datasheet section 6.1).
    * - L2
      - On engaging the sinking mode the clamp holds D2 near 0 V for about
        2 us; stage 1 then needs 52 pF times the held D2 over its tail
@@ -523,20 +528,22 @@ this version had started, and none is fixed in it: each stays open in
        there. The delay tracks the limit's reference and the recovery the
        main bias, so the margin shrinks from typ to slow_cold.
      - serious
-     - Open. Proposed: charge the detector's capacitor from a mirror of
-       the stage-1 bias, for at least twice the recovery at slow_cold, and
-       bound Y6's upward swing.
-     - Limit bench on ten samples at slow_cold in CI (every sinking case
-       held); the margin itself is not measured. Open in
-       ``signoff/pending``.
+     - Fixed by margin: the detector's capacitor is now 2 pF, about 12 us
+       at typ and 15 us at slow_cold, twice the recovery that the reader
+       worked out there. The capacitor is not charged from the stage-1
+       bias, and Y6's swing is not bounded.
+     - Limit bench on ten samples at every corner in CI, every sinking
+       case held; the margin itself is worked by hand, not measured.
    * - L3
      - With VDD33 at 3.6 V and OUT at VDD33 - 0.4 V the load alone sinks
        14 uA; with the M6 replicas' drains near 1.5 V against M6's 3.2 V,
        the sourcing mode may not let go when I_LIM is near the 20 uA floor.
      - moderate
-     - Open. Proposed: release at I6 above I7/8, together with L1's fix.
+     - Fixed: the sourcing mode lets go at I6 above I7/8, together with
+       L1's hold.
      - Gain bench reads LIM at fresh operating points at both endpoints at
-       the locked corners only. Open in ``signoff/pending``.
+       the locked corners in CI; the 3.6 V crossings are not run for this
+       version.
    * - L4
      - A linear sink fault carries up to I7 plus 25 times the limit's
        reference current before the limit engages, about 400 uA at

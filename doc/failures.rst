@@ -233,13 +233,12 @@ in 20 us failed in the follower,
 gain and ripple benches, and Newton first from the cell's guesses left a
 state from which the fallback failed in the function and noise benches.
 With the limit as built, every operating point is the state after 300 us
-of transient with no Newton first. With the supplies at their DC value from the start, it
-failed in 3 of about 150 runs of the sign-off run (two gain samples and the
-limit bench at fast_hot, "timestep too small" at the pins or the lead-off
-timer); with the supplies ramped in 20 us it passed those and all other
-nominal runs but the ripple bench at slow_cold and fast_hot, which keeps
-the supply at its DC value. Both gave the same figures within 0.1 %, with
-1.52 uV at slow_cold for noise and 100.3 dB at 1 kHz for PSRR.
+of transient with every source at its DC value and no Newton first, which
+gave 1.52 uV at slow_cold for noise and 100.3 dB at 1 kHz for PSRR. With
+the supplies ramped in 20 us instead, most figures agreed within 0.1 %,
+but the ladder's operating point in the model bench came out wrong (Rin
+read 221 kOhm at slow_cold against 125 kOhm), and the model bench failed
+its rows; the ramp was dropped.
 
 21 Gain bench's DC sweep without a first point
 ==============================================
@@ -287,3 +286,16 @@ The deglitch resistor first used 0.5 um wide rhigh segments. In the limit
 and loff benches at some samples the timer node went to NaN and the run
 stopped with "timestep too small". The segments are now 1 um wide and
 400 um long (6.1 MOhm in all), after which those runs completed.
+
+25 Timestep failures in the lead-off timer and at start-up
+==========================================================
+
+After the limit's fixes of the seventh review round, the limit bench
+stopped with "timestep too small" in 5 of 22 runs at typ and fast_hot,
+at start-up, during a fault and at the lead-off timer after a fault's
+removal. The Schmitt trigger's inner nodes, the timer's rhigh taps and the
+gates' inner nodes of both cells had no wire load, so their regeneration
+ran on device capacitance alone. Every net of the limit and lead-off cells
+now carries an estimated wire load, and the bench's faults are a smooth
+1 S conductance that rises in 100 ns instead of an ideal switch. The limit
+bench then completed all 33 runs over the three corners.

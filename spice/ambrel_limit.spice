@@ -87,7 +87,7 @@ XLN1  LIM    SRC_B  LN     VSS    sg13_hv_nmos w=0.3u l=1u
 XLN2  LN     SNK_B  VSS    VSS    sg13_hv_nmos w=0.3u l=1u
 
 * minimum hold of the sourcing mode: SD charges on I_REF / 8 while sourcing
-* and clears at once otherwise, so SDB holds the mode for about 8 us after
+* and clears at once otherwise, so SDB holds the mode for about 12 us after
 * it engages. A soft sourcing fault engages the mode while the amplifier
 * is still linear, and the hold lets the lift lower I7 and the loop drive
 * D2 down before the release threshold applies.
@@ -95,8 +95,14 @@ XSDP  SDS    PL     VDD33  VDD33  sg13_hv_pmos w=0.5u l=4u      $ I_REF / 8
 XSDS  SD     SRC_B  SDS    VDD33  sg13_hv_pmos w=0.5u l=0.5u
 XSDN  SD     SRC_B  VSS    VSS    sg13_hv_nmos w=1u   l=0.5u
 XCSD  SD     VSS    cap_cmim w=32u l=32u                      $ 1.5 pF
-XSDIP SDB    SD     VDD33  VDD33  sg13_hv_pmos w=0.3u l=1u
-XSDIN SDB    SD     VSS    VSS    sg13_hv_nmos w=0.3u l=1u
+* SDB is a Schmitt trigger of SD. A plain inverter let SD, SDB and SRC_B
+* rest half-way, with XSDN half on, a DC state that held the mode.
+XTP1  TSP    SD     VDD33  VDD33  sg13_hv_pmos w=0.3u l=4u
+XTP2  SDB    SD     TSP    VDD33  sg13_hv_pmos w=0.3u l=0.5u
+XTP3  TSP    SDB    VSS    VDD33  sg13_hv_pmos w=0.3u l=1.2u    $ feedback sets the band with XTP1
+XTN1  TSN    SD     VSS    VSS    sg13_hv_nmos w=0.3u l=4u
+XTN2  SDB    SD     TSN    VSS    sg13_hv_nmos w=0.3u l=0.5u
+XTN3  TSN    SDB    VDD33  VSS    sg13_hv_nmos w=0.3u l=1.2u    $ feedback sets the band with XTN1
 
 * ----------------------------------------------------------------------------
 * sourcing, PB2 lifted until an M7 finger carries I_LIM / 36
@@ -187,5 +193,7 @@ XC33  SKN    VSS    cparasitic c=1f
 XC34  LN     VSS    cparasitic c=1f
 XC35  LXZ    VSS    cparasitic c=1f
 XC36  Y6Z    VSS    cparasitic c=1f
+XC37  TSP    VSS    cparasitic c=1f
+XC38  TSN    VSS    cparasitic c=1f
 
 .ends ambrel_limit
