@@ -17,11 +17,7 @@ vcms     cms     0        {vdd/2+0.1}
 vout     out     0        {vdd/2-1}
 xladder  cms sum out g40 g40_b wake vdd33 0  ambrel_ladder
 
-* The ladder alone has no latch, so its operating point is Newton's. The
-* configuration's transient fallback alone left Rin's current 45 % low
-* (failures).
 .control
-optran 1 1 1 1u 300u 0
 op
 let rin = 0.1 / -i(vcms)
 let r1 = (v(sum) - v(xladder.t)) / i(vout)
@@ -44,7 +40,6 @@ print carm_pf
 * gain -10, switch closed across R2
 alterparam gsel=0
 reset
-optran 1 1 1 1u 300u 0
 op
 let ratio_g10 = (v(sum) - v(out)) / i(vout) / (10e3 + 0.1 / -i(vcms))
 print ratio_g10

@@ -29,9 +29,10 @@ cload    out     0        10p
 
 .save v(out) v(vdd33)
 .tran 0.1n 4u 0 0.25n
-* The operating point here is the fallback's state with the supply at its
-* DC value from the start: with the configuration's 20 us supply ramp the
-* fallback failed in this bench at slow_cold and fast_hot (failures).
+* The operating point here is the transient fallback's state alone, with
+* the supply at its DC value, as this bench has always been run with the
+* limit in place; the configuration's Newton-first search was not tried
+* on it.
 .control
 optran 0 0 0 1u 300u 0
 op

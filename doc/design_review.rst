@@ -510,7 +510,8 @@ runs named below were made on the fixed cell.
        a given I7.
      - serious
      - Fixed. The sourcing mode now holds for a minimum time after it
-       engages, about 8 us at typ (SD charging 1.5 pF on I_REF / 8), so
+       engages, about 12 us at typ (SD charging 1.5 pF on I_REF / 8 into a
+       Schmitt trigger, design failures note 26), so
        that the lift and the loop settle before the release threshold
        applies.
      - A scratch copy of the limit bench with the fault through a resistor

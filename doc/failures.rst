@@ -233,12 +233,18 @@ in 20 us failed in the follower,
 gain and ripple benches, and Newton first from the cell's guesses left a
 state from which the fallback failed in the function and noise benches.
 With the limit as built, every operating point is the state after 300 us
-of transient with every source at its DC value and no Newton first, which
-gave 1.52 uV at slow_cold for noise and 100.3 dB at 1 kHz for PSRR. With
-the supplies ramped in 20 us instead, most figures agreed within 0.1 %,
-but the ladder's operating point in the model bench came out wrong (Rin
-read 221 kOhm at slow_cold against 125 kOhm), and the model bench failed
-its rows; the ramp was dropped.
+of transient with no Newton first (ngspice's optran, which starts from zero
+with UIC and keeps the last state). With every source at its DC value from
+the start, that gave 1.52 uV at slow_cold for noise and 100.3 dB at 1 kHz for
+PSRR, but in the sign-off run it stopped with "timestep too small" in three
+gain samples and the rld bench at typ. With the supplies ramped in its first
+20 us it stopped in two runs of about 150 and in the ripple bench, whose
+supply is a 20 MHz square. The fallback's last state is a transient's and
+not a DC solution: in the ladder bench alone its Rin read 221 kOhm at
+slow_cold against Newton's 125 kOhm, which broke the model's gain. The
+sign-off configuration now ramps the supplies in 20 us, the ripple bench
+keeps its supply at its DC value, the ladder bench takes Newton's operating
+point, and the gain bench takes four operating points where it took ten.
 
 21 Gain bench's DC sweep without a first point
 ==============================================
@@ -299,3 +305,15 @@ ran on device capacitance alone. Every net of the limit and lead-off cells
 now carries an estimated wire load, and the bench's faults are a smooth
 1 S conductance that rises in 100 ns instead of an ideal switch. The limit
 bench then completed all 33 runs over the three corners.
+
+26 Sourcing hold resting half-way
+=================================
+
+The first minimum hold of the sourcing mode fed its timer node SD through
+one inverter to SDB, and cleared SD with an NMOS gated by SRC_B. At the
+gain bench's fresh operating point at fast_hot (OUT at VDD33 - 0.25 V), SD,
+SDB and SRC_B came to rest at 1.41, 1.41 and 0.53 V: the clear device was
+half on and balanced the timer's charging current, a stable state of the
+three-inversion loop, so LIM stayed high through the whole ramp
+(limit_linear 99.9 %). SDB now comes from a Schmitt trigger, so it cannot
+rest between its levels, and the same operating point ends with LIM low.
