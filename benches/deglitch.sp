@@ -52,6 +52,7 @@ ven1     en1      0       pulse(0 {vdd12} 1.1m 1n 1n 10 1)
 ven2     en2      en1     pulse(0 {-vdd12} 2.6m  1n 1n 300u 1)
 ven3     en_in    en2     pulse(0 {-vdd12} 3.65m 1n 1n 50u  1)
 rensrc   en_in    en      1k
+cenpin   en      0        20f
 xshift   vdd12 vdd33 0 en on en_b  ambrel_ls
 
 vwake1   wake1    0       pulse(0 {vdd} 3.0m  1n 1n 300u 1)

@@ -15,8 +15,10 @@ vcore    vdd12   0        {vdd12}
 ven      en_step 0        pwl(0 {en_from} 5u {en_from} 5.01u {en_to})
 ben      en_in   0        v = v(en_step) * v(vdd12)
 rensrc   en_in   en       1k
+cenpin   en      0        20f
 vgain    g40_in  0        {vdd12}
 rg40src  g40_in  g40      1k
+cg40pin  g40     0        20f
 vmid     mid     0        {vdd/2}
 rrefsrc  mid     ref      10k
 vsense   sense   0        {vdd/2 + sense}

@@ -27,8 +27,10 @@ vsupply  vdd33   0        {vdd}
 vcore    vdd12   0        {vdd12}
 ven      en_in   0        {vdd12}
 rensrc   en_in   en       1k
+cenpin   en      0        20f
 vgain    g40_in  0        {gsel*vdd12}
 rg40src  g40_in  g40      1k
+cg40pin  g40     0        20f
 vref     ref_in  0        {vdd/2}
 rrefsrc  ref_in  ref      10k
 * CMS = VDD33/2 - dir span + 2 dir span t/tramp from 0.1 ms, past both

@@ -15,8 +15,10 @@ vsupply  vdd33   0        {vdd}
 vcore    vdd12   0        {vdd12}
 ven      en_in   0        {vdd12}
 rensrc   en_in   en       1k
+cenpin   en      0        20f
 vgain    g40_in  0        {gsel*vdd12}
 rg40src  g40_in  g40      1k
+cg40pin  g40     0        20f
 vmid     mid     0        {vdd/2}
 
 * The top cell's instances are repeated here, with the probe between the

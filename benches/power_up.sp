@@ -16,8 +16,10 @@ vsupply  vdd33   0        pwl(0 0 10u {vdd} 1.2m {vdd} 1.21m 0 1.5m 0 1.51m {vdd
 vcore    vdd12   0        pwl(0 0 1.01m 0 1.02m {vdd12})
 ven      en_in   0        0
 rensrc   en_in   en       1k
+cenpin   en      0        20f
 vgain    g40_in  0        0
 rg40src  g40_in  g40      1k
+cg40pin  g40     0        20f
 ehalf    half    0        vdd33 0 0.5
 rrefsrc  half    ref      10k
 rcmssrc  half    cms      10k

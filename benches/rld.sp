@@ -13,6 +13,7 @@ vsupply  vdd33   0        {vdd}
 vcore    vdd12   0        {vdd12}
 ven      en_in   0        {vdd12}
 rensrc   en_in   en       1k
+cenpin   en      0        20f
 rlowsrc  0       g40_low  1k
 rhighsrc en_in   g40_high 1k
 vmid     mid     0        {vdd/2}

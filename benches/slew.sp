@@ -13,7 +13,9 @@ vsupply  vdd33   0        {vdd}
 vcore    vdd12   0        {vdd12}
 ven      en_in   0        {vdd12}
 rensrc   en_in   en       1k
+cenpin   en      0        20f
 rg40src  0       g40      1k
+cg40pin  g40     0        20f
 vmid     mid     0        {vdd/2}
 rrefsrc  mid     ref      10k
 

@@ -13,6 +13,7 @@ vsupply  vdd33   0        {vdd}
 vcore    vdd12   0        {vdd12}
 ven      en_in   0        {vdd12}
 rensrc   en_in   en       1k
+cenpin   en      0        20f
 xshift   vdd12 vdd33 0 en on on_b  ambrel_ls
 vmid     mid     0        {vdd/2}
 

@@ -13,8 +13,10 @@ vsupply  vdd33   0        pwl(0 0 10u {vdd})
 vcore    vdd12   0        {vdd12}
 ven      en_in   0        {vdd12}
 rensrc   en_in   en       1k
+cenpin   en      0        20f
 vgain    g40_in  0        {vdd12}
 rg40src  g40_in  g40      1k
+cg40pin  g40     0        20f
 
 * ----------------------------------------------------------------------------
 * sources and load, following VDD33/2

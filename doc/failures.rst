@@ -232,19 +232,23 @@ sound. With the first limit (note 22), a fallback with the supplies ramped
 in 20 us failed in the follower,
 gain and ripple benches, and Newton first from the cell's guesses left a
 state from which the fallback failed in the function and noise benches.
-With the limit as built, every operating point is the state after 300 us
-of transient with no Newton first (ngspice's optran, which starts from zero
-with UIC and keeps the last state). With every source at its DC value from
-the start, that gave 1.52 uV at slow_cold for noise and 100.3 dB at 1 kHz for
-PSRR, but in the sign-off run it stopped with "timestep too small" in three
-gain samples and the rld bench at typ. With the supplies ramped in its first
-20 us it stopped in two runs of about 150 and in the ripple bench, whose
-supply is a 20 MHz square. The fallback's last state is a transient's and
-not a DC solution: in the ladder bench alone its Rin read 221 kOhm at
-slow_cold against Newton's 125 kOhm, which broke the model's gain. The
-sign-off configuration now ramps the supplies in 20 us, the ripple bench
-keeps its supply at its DC value, the ladder bench takes Newton's operating
-point, and the gain bench takes four operating points where it took ten.
+With the limit as built, three ways were tried in sign-off runs. The
+transient fallback alone (ngspice's optran, which starts from zero with UIC
+and keeps its last state), with the supplies at their DC value, stopped with
+"timestep too small" in three gain samples and the rld bench at typ; with
+the supplies ramped in its first 20 us, in seven runs of about 100 and in
+the ripple bench. Its last state is a transient's and not a DC solution: in
+the ladder bench its Rin read 221 kOhm at slow_cold against Newton's
+125 kOhm, which broke the model's gain, and in the enable bench it left the
+limit engaged before EN rose. With the cells as they now are (the modes
+rise into their states, note 22, and every net carries a wire load, note
+25), Newton, gmin and source stepping first, with the fallback last, ran
+37 runs of 12 benches at three corners without an error (the rld runs and
+the psrr run at typ were stopped unfinished), and the enable
+bench's start-up figures returned to those of the driver before the limit
+(25.2 us at slow_cold). That is the configuration's setting; the ripple
+bench, run with the fallback alone, keeps it. The gain bench takes four
+operating points where it took ten.
 
 21 Gain bench's DC sweep without a first point
 ==============================================
