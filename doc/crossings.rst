@@ -145,3 +145,13 @@ The gain error at the crossings stays inside the locked corners' spread,
 because rhigh is set by its passive corner and temperature alone. The
 fast-and-hot crossing at 3.0 V keeps the right-leg margin of fast_hot, as
 the loop's crossover follows GBW, which the bias sets from rhigh.
+
+3 Limit and lead-off flag
+=========================
+
+``make crossings`` now also runs the limit, loff and deglitch benches at
+the four crossings. That part was started once on an earlier state of the
+limit cell and stopped when the cell changed (the seventh review round); it
+has not been run on the cells as they now are, so no figure is recorded
+here. The figures above were recorded before the limit and the lead-off
+flag were added, and were not run again.

@@ -23,13 +23,16 @@ VDD33, so the 20 MHz steps of the 1.2 V core stay off the electrode.
 In use the driver sits inside the right-leg loop, where it works as a follower
 of the body. Its GBW is therefore held low (0.29 to 0.73 MHz), and after
 enable a wake-up hold (WAKE) settles the output at gain -10 before the gain
-switch opens.
+switch opens. An output current limit holds the electrode's current between
+20 and 50 uA in any fault that saturates the amplifier, and a lead-off flag
+(LOFF, 1.2 V) rises once the limit has held for its deglitch time, as it does
+when the electrode comes off and mains drives the loop into the rails.
 
 Unless a line says otherwise, each figure below comes from the sign-off run
 ``signoff run signoff/ambrel.toml`` of this revision, made by ``.ci/run``.
 In that run the bias generator and both stages are simulated as drawn and
-extracted (capacitance only), and the ladder and level shifters as schematics
-with estimated wire loads. signoff labels such rows "schematic", because not
+extracted (capacitance only), and the ladder, level shifters, limit and
+lead-off flag as schematics with estimated wire loads. signoff labels such rows "schematic", because not
 every cell is drawn, while each run's cell netlist carries the three cells as
 extracted by Magic. The corners are given in section 3.
 
@@ -232,13 +235,11 @@ WAKE high            gain switch closed whatever G40 says, gain -10
 WAKE falls           a set time after the bias is up, gain follows G40
 G40 change           OUT steps by the change of gain times (CMS - REF)
 VDD12 absent         both shifters hold their outputs low: EN = 0, G40 = 0
-Fault saturates      the limit engages, holds the output current near I_LIM
-the amplifier        and raises LIM; it lets go once the fault is gone
-LIM high for longer  LOFF rises
-than the deglitch
+Saturating fault     the limit engages, holds the output current near I_LIM
+                     and raises LIM; it lets go once the fault is gone
+LIM past deglitch    LOFF rises
 EN low or WAKE high  LOFF low at once, the deglitch starts afresh
-VDD33 absent or      LOFF held low from VDD12
-ramping
+VDD33 low            LOFF held low from VDD12 while VDD33 is absent or ramping
 ===================  ==========================================================
 
 The start-up bench ramps VDD33 from 0 in 10 us with EN and G40 high, and
@@ -396,9 +397,13 @@ and carries no shift of OUT's mean.
 ``make ecg`` runs one second on the model at typ, in the right-leg loop with
 220 pF of body, 2 pF to 230 V rms at 50 Hz, 30 mV of 0.5 Hz wander in the
 sensed common mode, VDD33 falling from 3.30 V to 3.25 V, and 100 mVpp of
-20 MHz ripple. Its record is ``ecg.rst``. Mains on the body falls from
-8.31 mV to 0.202 mV peak (32.3 dB), OUT stays between 1.598 V and 1.658 V
-with the ripple band, and it never reaches a limit.
+20 MHz ripple, and takes the electrode off from 0.5 s to 0.7 s. Its record
+is ``ecg.rst``. With the electrode in place, mains on the body falls from
+8.31 mV to 0.201 mV peak (32.3 dB), OUT stays between 1.598 V and 1.659 V
+with the ripple band (4.28 mVpp) and never reaches a limit, and LOFF stays
+low. LOFF rises 72.8 us after the electrode comes off and is low again by
+the return. That record was made on an earlier state of the limit cell and
+has not been run again.
 
 10 Verification status
 ======================
@@ -434,11 +439,16 @@ lead-off rows of section 6.
 
 Runs outside CI were made once and are recorded with their commands:
 ``make mismatch`` (``mismatch.rst``), ``make crossings`` (``crossings.rst``),
-``make inn-sweep`` (``sweeps.rst``) and ``make ecg`` (``ecg.rst``). @OUTSIDE@
+``make inn-sweep`` (``sweeps.rst``) and ``make ecg`` (``ecg.rst``). The
+limit and lead-off parts of ``make mismatch`` and ``make crossings`` have not
+been run on the cells as they now are, and the other records in those files
+date from before the limit; ``ecg.rst`` was made on an earlier state of the
+limit cell.
 
 Open items are kept in ``signoff/pending``, which CI prints. It holds the
 four cells that are still schematics (the limit, the lead-off flag, the
-ladder and the shifters), which the next step draws, and no row. Not
+ladder and the shifters), which the next step draws, and the two records
+of the limit outside CI that were not run; it holds no row. Not
 checked at all are the model's right-leg dynamics and wake-up against the
 transistors, a body or cable capacitance above 230 pF, a series resistance
 at OUT above 150 Ohm, and a soft fault at OUT in CI (one run per corner

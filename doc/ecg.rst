@@ -11,7 +11,10 @@ with mains on the body, baseline wander in the front end's common-mode sense
 and ripple and droop on VDD33. The reference electrode comes off the skin at
 0.5 s and is put back at 0.7 s. The model's parameters come from the model
 bench at typ, so the run is as good as the model bench's agreement at that
-corner (3.5 % on the 1 % settling time of the 100 mV step).
+corner (3.5 % on the 1 % settling time of the 100 mV step). The run recorded
+here was made on an earlier state of the limit cell, before the seventh
+review round changed its modes' release and hold, and has not been run
+again.
 
 1 Set-up
 ========

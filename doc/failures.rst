@@ -247,7 +247,11 @@ rise into their states, note 22, and every net carries a wire load, note
 the psrr run at typ were stopped unfinished), and the enable
 bench's start-up figures returned to those of the driver before the limit
 (25.2 us at slow_cold). That is the configuration's setting; the ripple
-bench, run with the fallback alone, keeps it. The gain bench takes four
+bench, run with the fallback alone, keeps it. In the first clean-clone run
+of CI with it, the fallback still stopped in five runs (gain, psrr and
+supply, "timestep too small" at its first points); with its step held to
+100 ns instead of 1 us, those five decks completed, and that is the
+setting now. The gain bench takes four
 operating points where it took ten.
 
 21 Gain bench's DC sweep without a first point

@@ -121,3 +121,16 @@ segments share one width and nearly one length, the shifts cancel in the
 ratios to within 0.1 %, which the centring absorbs. The ratio sigmas are
 close to the gain error's sigmas at slow_cold and fast_hot in section 2, so
 the ladder sets the gain spread under mismatch.
+
+5 Output current limit
+======================
+
+``make mismatch`` now also runs the limit bench on 100 samples at
+slow_cold and fast_hot and sums up the four fault currents and their
+largest and smallest with ``benches/stats.py``. That part was started once
+on an earlier state of the limit cell and stopped when the cell changed
+(the seventh review round); it has not been run on the cell as it now is,
+so no figure is recorded here. The only mismatch figures of the limit are
+the ten samples a corner of the sign-off run (datasheet section 6.1). The
+gain, start-up and ladder sections above were recorded before the limit
+and the lead-off flag were added, and were not run again.

@@ -39,8 +39,8 @@ happens when the electrode comes off and mains on the body pushes the loop into 
 The datasheet, `doc/datasheet.rst`, gives every figure with its limit, its value at each corner, its source and
 the run that made it. The table below repeats the worst corner of the main rows from the same run,
 `signoff run signoff/ambrel.toml` as run by `.ci/run`, with the bias generator and both stages drawn and extracted
-(capacitance only) and the ladder and level shifters as schematics with estimated wire loads. The last two rows
-come from the real-number model against those netlists.
+(capacitance only) and the ladder, level shifters, limit and lead-off flag as schematics with estimated wire
+loads. The last two rows come from the real-number model against those netlists.
 
 | figure | limit | worst value | corner |
 |---|---|---|---|
@@ -131,5 +131,7 @@ The folders are listed below.
 ## 5 Open items
 
 Everything not met or not built is listed in `signoff/pending`, which CI prints. It holds no row: every row of the
-specification is built and met, the stretch rows included. What was not run is listed at the end of the
-datasheet.
+specification and of the project is built and met in the run above. It holds the four cells that are still
+schematics (the limit, the lead-off flag, the ladder and the shifters), which the next step draws, and the
+limit's 100-sample mismatch and crossing runs outside CI, which have not been run on the cells as they now are.
+What was not run is listed at the end of the datasheet.
