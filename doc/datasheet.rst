@@ -196,28 +196,100 @@ common-mode path. A series resistance above 150 Ohm or a common-mode path
 slower than 5 MHz is outside the tested range. A larger body or cable
 capacitance lowers the output pole (gm6 over the load), and was not run.
 
-The supply bench shorts OUT through 1 Ohm to each rail, with the driver
-enabled and its inputs at mid-rail. It runs at typ and 27 C, and at each
-corner's process and supply at 85 C. The currents are listed below.
+6.1 Output current limit
+------------------------
 
-==============================  ==========  ==========  ==========  ==========
-Short at OUT                    typ, 27 C   typ, 85 C   slow, 85 C  fast, 85 C
-==============================  ==========  ==========  ==========  ==========
-To VDD33, sunk by OUT (mA)      45.8        35.1        26.9        45.2
-To VSS, sourced by OUT (mA)     0.21        0.28        0.21        0.40
-==============================  ==========  ==========  ==========  ==========
+The output stage is class A, so without a limit a short to VDD33 drew
+45.8 mA at typ. The limit (``ambrel_limit``) engages only when the amplifier
+saturates, read as a window on D2 by an M6 replica against an M7 replica,
+and then holds the output current at I_LIM from its own reference, a
+threshold over rhigh with its own start-up. Sourcing, it lifts PB2 until an
+M7 finger carries I_LIM / 36; sinking, it clamps D2 where an M6 finger
+carries its share of I_LIM and turns M7 off. Either mode raises LIM, which
+the lead-off flag reads. The limit bench holds OUT through 1 Ohm at VSS, at
+VDD33 and at mid-rail in both directions, with the sense 100 mV off REF so
+that the loop pushes into the fault, at gain -40 with 10 pF and 100 kOhm at
+OUT; the fault lasts 130 us, and then the sense returns to REF. Its figures
+are listed below (nominal devices, except the two rows over ten samples),
+from this revision's CI run on a clean clone. Two of its thirty limit
+samples (typ samples 1 and 7) stopped with "timestep too small" and are not
+in the table (design failures, note 27).
 
-A patient's auxiliary current is usually held to 10 uA in normal condition
-and 50 uA under a single fault. With OUT at a rail and the body at the other,
-a resistor in series with the electrode must be at least 3.6 V / 10 uA =
-360 kOhm for the normal limit and 3.6 V / 50 uA = 72 kOhm for the
-single-fault limit, since the driver limits neither short current to those
-values. Such a resistor is far outside the 150 Ohm that the loop tolerates.
-This version therefore cannot drive the body through the protective resistor
-that these limits call for. A loop that tolerates tens of kOhm must cross
-below a few kHz, which costs about 15 % of the 50 Hz gain that the function
-row holds to 5 %. The limits must then be met outside this IP, and an output
-current limit is a later mode.
+=================================  =========  =========  =========  =======
+Limit bench, gain -40              typ        slow_cold  fast_hot   Limit
+=================================  =========  =========  =========  =======
+Short to VSS, sourced (uA)         30.8       24.8       41.1
+Short to VDD33, sunk (uA)          30.9       25.0       41.2
+Mid-rail, sense below REF (uA)     30.1       24.3       40.0
+Mid-rail, sense above REF (uA)     30.5       25.2       40.0
+Largest, ten samples (uA)          33.0       27.2       43.4       50
+Smallest, ten samples (uA)         28.8       22.9       38.3       20
+Recovery, worst case (us)          64.0       100.5      36.8       200
+Cases with LIM and LOFF high       4          4          4          4
+Reference in 10 %, from ramp (us)  5.9        7.4        5.0
+LIM at the gain bench's ends (%)   9.4e-08    5.7e-09    7.5e-06    10
+=================================  =========  =========  =========  =======
+
+The held current spans 22.9 to 43.4 uA over the three corners and
+ten samples each, inside the 20 to 50 uA of the project's rows. The ten samples of each corner in CI are the only mismatch run of the limit in this version; the 100-sample run of ``make mismatch`` was not made for it (``mismatch.rst``).
+
+A fault that leaves the amplifier linear is not limited. Its current stays
+below the point where a mode engages, which is set by the window's sizes:
+by hand about I7 / 2 sourcing and I7 plus 25 times the limit's reference
+current sinking, about 50, 85 and 167 uA sourcing and 146, 228 and 411 uA
+sinking at slow_cold, typ and fast_hot (from I7 of 100, 170 and 334 uA and
+the reference currents of the limit bench). One run outside CI puts the
+sourcing bound higher at fast_hot: a 9 kOhm fault from OUT to VSS there
+drew 183 uA and left the amplifier linear, while 16.5 kOhm at typ and
+25 kOhm at slow_cold engaged the limit and were held at 30.5 and 24.4 uA
+(design review L1). Through the
+electrode such a fault is bounded by the electrode itself: OUT can move at
+most 3.6 V from the body, so a wet electrode of 51 kOhm passes at most
+about 65 uA before the amplifier saturates and the limit takes over (about
+32 uA with the body at mid-rail), and a dry electrode of 1 MOhm passes at
+most 3.6 uA whatever the driver does. In every fault that saturates the
+amplifier, the current a patient can see is the held current of the table
+above, at most 43.4 uA under mismatch in CI.
+
+6.2 Lead-off flag
+-----------------
+
+LOFF (``ambrel_loff``) is LIM deglitched by an RC of rhigh and cap_cmim
+with a Schmitt trigger, low while EN is low or WAKE is high, and low while
+VDD33 is absent or ramping with VDD12 up. With the electrode off, mains on
+the body drives the loop into the rails, the limit engages and LOFF rises;
+with the electrode in place the loop holds the body and LIM stays low. The
+loff bench runs the right-leg loop of the rld bench at gain -40 with 2 pF
+from the body to 230 V rms at 50 Hz: the electrode is in place with a 1 uA,
+1 us kick into the body after WAKE's fall, is opened at 6 ms and put back
+at 30 ms. The deglitch bench drives the cell alone. Their figures are
+listed below, from the same run; the loff bench at fast_hot stopped at
+14 us with "timestep too small" (note 27).
+
+===================================  =========  =========  =========  =======
+Lead-off flag                        typ        slow_cold  fast_hot   Limit
+===================================  =========  =========  =========  =======
+Highest LOFF, electrode on (%)       4.8e-06    7e-06      stopped    50
+LOFF high, electrode off (share)     0.975      0.979      stopped    0.8 min
+LOFF low after return (ms)           0.034      0.050      stopped    20
+Body, electrode on (mVpp)            0.09       0.10       stopped
+Deglitch, LIM rising (us)            16.1       24.8       9.4        5 to 50
+Deglitch, LIM falling (us)           17.2       26.9       9.9
+Highest LOFF, 5 us LIM pulses (%)    3.6e-06    2.2e-06    1.3e-05
+Highest LOFF, VDD33 ramp (%)         0.0028     0.0011     0.00065    10
+Highest LOFF, EN low, WAKE high (%)  0.0053     0.0034     0.0053     10
+===================================  =========  =========  =========  =======
+
+``doc/curves.py`` draws the lead-off event (OUT, the body and LOFF against
+time, loff bench at typ) as ``curve_loff_event.png`` with ``make curves`` and
+in CI; no copy was committed in this revision, because the curve run of this
+revision's CI did not complete.
+
+LOFF cannot see an electrode that comes off in a quiet room. With no mains
+on the body and no leakage into it, the body stays near mid-rail, the
+driver has nothing to hold, and the limit never engages, so LOFF stays
+low. LOFF is also low for about 90 us at each zero crossing of the body's
+mains swing, when LIM falls; the core's logic debounces it.
 
 7 Modes and power-up
 ====================
@@ -267,11 +339,11 @@ load. Its figures are listed below.
 ===============================  =======  =========  ========  ========
 Enable bench, gain -40           typ      slow_cold  fast_hot  Limit
 ===============================  =======  =========  ========  ========
-EN to OUT in the 1 % band (us)   @SS_T@  @SS_SC@    @SS_FH@   50
-EN to WAKE's fall (us)           @WK_T@  @WK_SC@    @WK_FH@
-Same, sense 2.5 mV off REF (us)  @OF_T@  @OF_SC@    @OF_FH@
-OUT's offset in that case (mV)   @OM_T@  @OM_SC@    @OM_FH@
-Step at OUT when EN falls (mV)   @ST_T@  @ST_SC@    @ST_FH@
+EN to OUT in the 1 % band (us)   16.6     25.4       10.0      50
+EN to WAKE's fall (us)           18.2     28.7       10.4
+Same, sense 2.5 mV off REF (us)  39.6     64.0       21.9
+OUT's offset in that case (mV)   103      105        100
+Step at OUT when EN falls (mV)   547      600        489
 ===============================  =======  =========  ========  ========
 
 With the sense 2.5 mV off REF, OUT ends 100 mV off mid-rail at -40, and
@@ -408,6 +480,18 @@ has not been run again.
 10 Verification status
 ======================
 
+This revision's ``.ci/run`` on a clean clone did not pass, and its run did
+not finish within this revision's work: the sign-off of the whole driver
+failed where ngspice stopped with "timestep too small" in some runs (gain,
+limit, loop, psrr and loff samples and corners, design failures note 27),
+and the rld runs were still searching their operating points after 20
+minutes. The drawn cells' configurations had not been reached. The table
+below gives that state. The limit, lead-off and enable tables of sections
+6 and 7 are from that run, where its runs completed; the tables of section
+4, the drawn cells' tables of section 8 and the model's of section 9 are
+from the last passing sign-off run, before the limit and the lead-off flag
+were added, and were not written again.
+
 ``.ci/run`` builds the layouts, runs ``make test`` (known-answer cases of the
 project's measurements, its rule script, the GDS fix, the model bench's
 measurements, the model and the datasheet scripts), then ``signoff run`` on
@@ -417,16 +501,16 @@ planted faults are listed below.
 ==========================  ================  ========================================
 Configuration               Verdict           Planted faults
 ==========================  ================  ========================================
-signoff/ambrel.toml         @VERDICT@       start-up device left out of the drawn
+signoff/ambrel.toml         SIGNOFF FAIL      start-up device left out of the drawn
                                               bias (fails startup); last R2 segment
                                               wired past its neighbour (fails
                                               model_gain); LIM's gate fed by SRC
                                               where it needs SRC_B (fails
                                               limit_linear)
-signoff/ambrel_bias.toml    @VB@
-signoff/ambrel_stage1.toml  @VS1@             half of the pair drawn on INP (fails
+signoff/ambrel_bias.toml    not reached
+signoff/ambrel_stage1.toml  not reached       half of the pair drawn on INP (fails
                                               LVS)
-signoff/ambrel_stage2.toml  @VS2@
+signoff/ambrel_stage2.toml  not reached
 ==========================  ================  ========================================
 
 The project's own rows are the power-up of the shifters with VDD12 absent,

@@ -391,8 +391,9 @@ specification and the measured figures, to one reader who had no part in
 it. The reader worked by hand from the kit's files and ran no simulation.
 V1 to V5 are that reader's findings, V6 to V8 come from the runs. The plan
 was fixed, and no requirement was eased. The figures below come from
-``signoff run signoff/ambrel.toml`` on the schematic of the limit and the
-lead-off cells, with the bias and both stages drawn and extracted.
+this revision's CI run on a clean clone (schematic of the limit and the
+lead-off cells, bias and both stages drawn and extracted), where its runs
+completed; that run did not pass (design failures, note 27).
 
 .. list-table::
    :header-rows: 1
@@ -417,8 +418,8 @@ lead-off cells, with the bias and both stages drawn and extracted.
        sink fault. The modes let go on the fault's end and not on a load
        (design failures, note 22).
      - gain bench: LIM at both ends of the output range on the ramp and at
-       fresh operating points, @LINEAR@; limit bench: the short to VDD33
-       within @SPREAD@ of the other faults.
+       fresh operating points, at most 7.5e-06 % (fast_hot sample 8); limit bench: the short to VDD33
+       within 2.0 % of the other faults.
    * - V2
      - At N = 10 the replicas' mismatch is about 5.2 uA sigma at fast_hot,
        which leaves no room between an 18 uA engagement and a 50 uA limit.
@@ -426,7 +427,7 @@ lead-off cells, with the bias and both stages drawn and extracted.
      - As V1, and the held current comes from replicas carrying I_LIM/N,
        whose error scales with I_LIM.
      - limit bench on ten samples at every corner in CI (limit_current
-       @LCUR@, limit_floor @LFLOOR@), and 100 samples at slow_cold and
+       43.4 uA at fast_hot sample 9, limit_floor 22.9 uA at slow_cold sample 7), and 100 samples at slow_cold and
        fast_hot outside CI (``mismatch.rst``).
    * - V3
      - With VDD33 absent and VDD12 up, the LOFF inverter's PMOS pulls LOFF
@@ -434,14 +435,14 @@ lead-off cells, with the bias and both stages drawn and extracted.
      - moderate
      - An hv NMOS gated by VDD33 in series with the pull-up, and an hv NMOS
        on LOFF turned on from VDD12 while VDD33 is absent.
-     - power_up bench (loff_power @LPOWER@) and deglitch bench at every
+     - power_up bench (loff_power at most 0.0028 % of VDD12) and deglitch bench at every
        corner in CI.
    * - V4
      - The reference's spread was wrong: Vgs/R spans about 1.67 times over
        the locked corners and 1.9 times at the crossings.
      - moderate
      - Budgeted at 1.9 times and centred near 30 uA.
-     - limit bench at every corner in CI (held @HELD@ nominal over the
+     - limit bench at every corner in CI (held 24.3 to 41.2 uA nominal over the
        three corners) and at the crossings outside CI (``crossings.rst``).
    * - V5
      - At gain -40 a sense 100 mV off REF asks OUT to move 4 V, so after
@@ -450,7 +451,7 @@ lead-off cells, with the bias and both stages drawn and extracted.
      - moderate
      - The sense returns to REF as the fault is removed, and the short at
        mid-rail runs in both directions.
-     - limit bench, limit_recovery at every corner in CI, @RECOV@.
+     - limit bench, limit_recovery at every corner in CI, at most 100.5 us (slow_cold).
    * - V6
      - A short to VDD33 drew 45.8 mA at typ and a short to VSS 0.21 mA, and
        the loop tolerates only 150 Ohm in series, so the protective
@@ -465,7 +466,7 @@ lead-off cells, with the bias and both stages drawn and extracted.
      - Every make target builds what it simulates, and the README's "Use"
        section opens with the main job and the tests.
      - ``make typ`` and ``make test`` run once on a fresh clone with an
-       empty HOME: @V7@.
+       empty HOME: both exited 0 on a clone of an earlier commit of this revision, before the last changes of the limit; ``make typ`` took 16 minutes, and ``make test`` passed every case. They were not run again on the last commit.
    * - V8
      - With the sense 2.5 mV off REF, start-up on a steady supply took
        64 us at slow_cold (39 us at typ), because WAKE's fall leaves a
@@ -474,7 +475,7 @@ lead-off cells, with the bias and both stages drawn and extracted.
      - moderate
      - The datasheet states the start-up row's condition and gives both
        times. No row is made of the offset case.
-     - enable bench, offset case printed at every corner in CI: @V8@.
+     - enable bench, offset case printed at every corner in CI: 39.6 us at typ, 64.0 us at slow_cold, 21.9 us at fast_hot, against 16.6 us, 25.4 us, 10.0 us with the sense at REF.
 
 The reader also checked these and found them holding: the replica's gate
 adds about 0.1 pF to D2 beside 51 pF of Cc, the replica's overlap costs

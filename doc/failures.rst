@@ -325,3 +325,18 @@ half on and balanced the timer's charging current, a stable state of the
 three-inversion loop, so LIM stayed high through the whole ramp
 (limit_linear 99.9 %). SDB now comes from a Schmitt trigger, so it cannot
 rest between its levels, and the same operating point ends with LIM low.
+
+27 Operating points that still fail (open)
+==========================================
+
+With the 100 ns fallback the clean-clone run of CI still stopped in some
+runs (at least gain at typ sample 6) with "timestep too small" at the first
+points of the fallback's transient, where Newton, gmin and source stepping
+had failed first. ngspice names the first node that fails its convergence
+test, which is the EN pin in nearly every case, so the node does not point
+at the cause. The failures move from deck to deck with any change of a
+setting or a sample, which is why each of the fixes above cleared the
+decks it was tried on and not the next run. The cause is not found. The
+next step is a DC search that converges without the fallback: guesses
+for every internal node of the limit and the shifters, or a disable of the
+limit's latches during the search.

@@ -37,7 +37,10 @@ happens when the electrode comes off and mains on the body pushes the loop into 
 ## 1 Results
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its limit, its value at each corner, its source and
-the run that made it. The table below repeats the worst corner of the main rows from the same run,
+the run that made it. This revision adds the output current limit and the lead-off flag; its CI run on a clean
+clone did not pass (ngspice stopped with "timestep too small" in some runs, datasheet section 10), so the table
+below is still the last passing run's, made before the limit was added. It repeats the worst corner of the main
+rows from that run,
 `signoff run signoff/ambrel.toml` as run by `.ci/run`, with the bias generator and both stages drawn and extracted
 (capacitance only) and the ladder, level shifters, limit and lead-off flag as schematics with estimated wire
 loads. The last two rows come from the real-number model against those netlists.
