@@ -136,9 +136,10 @@ XRZY  Y6Z    VSS    VSS    rhigh w=1u l=34u                  $ 50k, zero near 1.
 XPB2O PB2    SNK_B  VDD33  VDD33  sg13_hv_pmos w=4u   l=0.5u      $ M7 off while sinking
 
 * clamp detector: CL rises while the clamp carries more than I_REF / 8, and
-* falls about 12 us after the clamp goes idle, twice D2's return at slow_cold. On engaging, the clamp pulls D2
-* well below its held level before Y6 falls back, and stage 1 needs a few us
-* to bring D2 back up; the delay keeps the mode through that dip.
+* falls about 12 us after the clamp goes idle. On engaging, the clamp pulls
+* D2 well below its held level before Y6 falls back, and stage 1 needs a
+* few us to bring D2 back up (about 7 us at slow_cold, worked by hand); the
+* delay, about twice that, keeps the mode through the dip.
 XCLD  CLB    Y6     VSS    VSS    sg13_hv_nmos w=10u  l=1u      $ copy of XCLMP
 XCLP  CLB    PL     VDD33  VDD33  sg13_hv_pmos w=0.5u l=4u      $ I_REF / 8
 XCCL  CLB    VSS    cap_cmim w=36u l=36u                      $ 2 pF on I_REF / 8
