@@ -17,7 +17,13 @@ vcms     cms     0        {vdd/2+0.1}
 vout     out     0        {vdd/2-1}
 xladder  cms sum out g40 g40_b wake vdd33 0  ambrel_ladder
 
+* The ladder alone has no latch, so Newton's search converges here. The
+* configuration's operating point, the last step of a start-up transient,
+* would carry the trapezoidal ringing of the arm capacitor, which sits
+* between two ideal sources, into the currents that this bench reads
+* (slow_cold read Rin as 3.7 kOhm), so this bench searches first.
 .control
+optran 1 1 1 100n 300u 0
 op
 let rin = 0.1 / -i(vcms)
 let r1 = (v(sum) - v(xladder.t)) / i(vout)
@@ -40,6 +46,7 @@ print carm_pf
 * gain -10, switch closed across R2
 alterparam gsel=0
 reset
+optran 1 1 1 100n 300u 0
 op
 let ratio_g10 = (v(sum) - v(out)) / i(vout) / (10e3 + 0.1 / -i(vcms))
 print ratio_g10

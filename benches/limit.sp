@@ -6,7 +6,10 @@
 .include ../spice/ambrel.spice
 .param vdd=3.3 vdd12=1.2
 .param push=0.1 to_vss=0 to_vdd=0 to_mid=0 supply_from={vdd} en_high=0
-.option reltol=1e-4 vntol=1e-5
+* Gear, at the default tolerances: with reltol at 1e-4 and vntol at 1e-5
+* the start-up transient that gives the operating point stopped in two of
+* ten samples at typ (failures, note 27).
+.option method=gear
 
 * ----------------------------------------------------------------------------
 * supplies and pins

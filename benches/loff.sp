@@ -5,7 +5,10 @@
 
 .include ../spice/ambrel.spice
 .param vdd=3.3 vdd12=1.2
-.option method=gear reltol=1e-4
+* Gear, at the default tolerances: with reltol at 1e-4 the start-up
+* transient that gives the operating point stopped at fast_hot (failures,
+* note 27).
+.option method=gear
 
 * ----------------------------------------------------------------------------
 * supplies and pins

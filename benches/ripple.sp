@@ -31,12 +31,7 @@ cload    out     0        10p
 
 .save v(out) v(vdd33)
 .tran 0.1n 4u 0 0.25n
-* The operating point here is the transient fallback's state alone, with
-* the supply at its DC value, as this bench has always been run with the
-* limit in place; the configuration's Newton-first search was not tried
-* on it.
 .control
-optran 0 0 0 1u 300u 0
 op
 print v(out)
 run

@@ -96,7 +96,12 @@ venoff   en_off  0        0
 * ----------------------------------------------------------------------------
 * follower, then both gains with 22 pF of body
 * ----------------------------------------------------------------------------
+* Five drivers share this circuit, and each of its six analyses starts
+* from its own transient from zero. With the configuration's 100 ns step
+* the fourth start stopped at fast_hot with NaN in the kit's MOS model, and
+* with 70 ns at typ (failures, note 27), so this bench steps at 50 ns.
 .control
+optran 0 0 0 50n 300u 0
 op
 print v(outa) v(bodya) v(xduta.sum) v(xduta.wake) v(xduta.high)
 print v(outb) v(bodyb) v(xdutb.sum) v(xdutb.wake) v(xdutb.high) v(loopv_x)

@@ -179,19 +179,19 @@ the tested range and its margins.
 Case, rld bench                   typ          slow_cold  fast_hot  Limit
 ================================  ===========  =========  ========  ========
 Gain -10, 22 pF body (deg)        71.9         76.2       64.8      45
-Gain -10, 220 pF body (deg)       63.3         68.2       55.4      45
+Gain -10, 220 pF body (deg)       63.3         68.2       55.3      45
 Gain -40, 22 pF body (deg)        67.3         71.8       60.0      45
-Gain -40, 220 pF body (deg)       58.9         63.9       51.0      45
-Follower into 230 pF (deg)        63.0         67.7       55.0      45
+Gain -40, 220 pF body (deg)       58.9         63.8       50.9      45
+Follower into 230 pF (deg)        62.9         67.6       54.9      45
 Crossover, -40, 220 pF (kHz)      314          219        478
 50 Hz reduction, 220 pF (dB)      32.3         32.6       31.9
 ================================  ===========  =========  ========  ========
 
 The tested electrode is 51 kOhm in parallel with 47 nF, with 10 pF of cable
-and 22 pF to 220 pF of body, and the least margin is 6.0 deg above the 45 deg
+and 22 pF to 220 pF of body, and the least margin is 5.9 deg above the 45 deg
 of the project's row, at fast_hot with 220 pF. Anything that adds phase near
 0.5 MHz eats that margin. The same bench reads 46.0 deg at fast_hot with
-150 Ohm in series at OUT, and 45.6 deg with a 5 MHz pole in the front end's
+150 Ohm in series at OUT, and 45.5 deg with a 5 MHz pole in the front end's
 common-mode path. A series resistance above 150 Ohm or a common-mode path
 slower than 5 MHz is outside the tested range. A larger body or cable
 capacitance lowers the output pole (gm6 over the load), and was not run.
@@ -210,10 +210,8 @@ the lead-off flag reads. The limit bench holds OUT through 1 Ohm at VSS, at
 VDD33 and at mid-rail in both directions, with the sense 100 mV off REF so
 that the loop pushes into the fault, at gain -40 with 10 pF and 100 kOhm at
 OUT; the fault lasts 130 us, and then the sense returns to REF. Its figures
-are listed below (nominal devices, except the two rows over ten samples),
-from this revision's CI run on a clean clone. Two of its thirty limit
-samples (typ samples 1 and 7) stopped with "timestep too small" and are not
-in the table (design failures, note 27).
+are listed below (nominal devices, except the two rows over ten samples), from
+the sign-off run of section 10.
 
 =================================  =========  =========  =========  =======
 Limit bench, gain -40              typ        slow_cold  fast_hot   Limit
@@ -223,15 +221,15 @@ Short to VDD33, sunk (uA)          30.9       25.0       41.2
 Mid-rail, sense below REF (uA)     30.1       24.3       40.0
 Mid-rail, sense above REF (uA)     30.5       25.2       40.0
 Largest, ten samples (uA)          33.0       27.2       43.4       50
-Smallest, ten samples (uA)         28.8       22.9       38.3       20
-Recovery, worst case (us)          64.0       100.5      36.8       200
+Smallest, ten samples (uA)         28.6       22.9       38.3       20
+Recovery, worst case (us)          64.0       100.6      36.9       200
 Cases with LIM and LOFF high       4          4          4          4
-Reference in 10 %, from ramp (us)  5.9        7.4        5.0
-LIM at the gain bench's ends (%)   9.4e-08    5.7e-09    7.5e-06    10
+Reference in 10 %, from ramp (us)  5.9        7.3        5.0
+LIM at the gain bench's ends (%)   9.5e-08    7.6e-09    7.5e-06    10
 =================================  =========  =========  =========  =======
 
 The held current spans 22.9 to 43.4 uA over the three corners and
-ten samples each, inside the 20 to 50 uA of the project's rows. The ten samples of each corner in CI are the only mismatch run of the limit in this version; the 100-sample run of ``make mismatch`` was not made for it (``mismatch.rst``).
+ten samples each, inside the 20 to 50 uA of the project's rows. The ten samples of each corner in the sign-off run are the only mismatch run of the limit in this version; the 100-sample run of ``make mismatch`` was not made for it (``mismatch.rst``).
 
 A fault that leaves the amplifier linear is not limited. Its current stays
 below the point where a mode engages, which is set by the window's sizes:
@@ -249,7 +247,7 @@ about 65 uA before the amplifier saturates and the limit takes over (about
 32 uA with the body at mid-rail), and a dry electrode of 1 MOhm passes at
 most 3.6 uA whatever the driver does. In every fault that saturates the
 amplifier, the current a patient can see is the held current of the table
-above, at most 43.4 uA under mismatch in CI.
+above, at most 43.4 uA under mismatch in the sign-off run.
 
 6.2 Lead-off flag
 -----------------
@@ -263,27 +261,26 @@ loff bench runs the right-leg loop of the rld bench at gain -40 with 2 pF
 from the body to 230 V rms at 50 Hz: the electrode is in place with a 1 uA,
 1 us kick into the body after WAKE's fall, is opened at 6 ms and put back
 at 30 ms. The deglitch bench drives the cell alone. Their figures are
-listed below, from the same run; the loff bench at fast_hot stopped at
-14 us with "timestep too small" (note 27).
+listed below, from the same run.
 
 ===================================  =========  =========  =========  =======
 Lead-off flag                        typ        slow_cold  fast_hot   Limit
 ===================================  =========  =========  =========  =======
-Highest LOFF, electrode on (%)       4.8e-06    7e-06      stopped    50
-LOFF high, electrode off (share)     0.975      0.979      stopped    0.8 min
-LOFF low after return (ms)           0.034      0.050      stopped    20
-Body, electrode on (mVpp)            0.09       0.10       stopped
-Deglitch, LIM rising (us)            16.1       24.8       9.4        5 to 50
-Deglitch, LIM falling (us)           17.2       26.9       9.9
+Highest LOFF, electrode on (%)       1.8e-06    9e-07      1.1e-05    50
+LOFF high, electrode off (share)     0.975      0.980      0.971      0.8 min
+LOFF low after return (ms)           0.035      0.049      0.023      20
+Body, electrode on (mVpp)            0.09       0.08       0.10
+Deglitch, LIM rising (us)            16.1       24.7       9.4        5 to 50
+Deglitch, LIM falling (us)           17.1       27.0       9.9
 Highest LOFF, 5 us LIM pulses (%)    3.6e-06    2.2e-06    1.3e-05
-Highest LOFF, VDD33 ramp (%)         0.0028     0.0011     0.00065    10
-Highest LOFF, EN low, WAKE high (%)  0.0053     0.0034     0.0053     10
+Highest LOFF, VDD33 ramp (%)         0.0028     0.0011     0.0025     10
+Highest LOFF, EN low, WAKE high (%)  0.0053     0.0035     0.0055     10
 ===================================  =========  =========  =========  =======
 
-``doc/curves.py`` draws the lead-off event (OUT, the body and LOFF against
-time, loff bench at typ) as ``curve_loff_event.png`` with ``make curves`` and
-in CI; no copy was committed in this revision, because the curve run of this
-revision's CI did not complete.
+.. figure:: curve_loff_event.png
+
+   Lead-off event at typ (loff bench, ``make curves``): OUT, the body and
+   LOFF against time as the electrode opens and returns.
 
 LOFF cannot see an electrode that comes off in a quiet room. With no mains
 on the body and no leakage into it, the body stays near mid-rail, the
@@ -325,12 +322,12 @@ Start-up at -40, startup bench   typ      slow_cold  fast_hot  Limit
 ===============================  =======  =========  ========  ========
 Bias at 95 % (us)                4.8      5.4        4.4
 WAKE falls (us)                  24.2     35.0       16.2
-OUT in the 1 % band (us)         22.8     33.1       15.3      50
-Step at WAKE's fall (mV)         7.5      7.5        5.9
+OUT in the 1 % band (us)         23.1     31.8       13.5      50
+Step at WAKE's fall (mV)         13.4     6.1        6.2
 ===============================  =======  =========  ========  ========
 
 WAKE falls after OUT is in the band at every corner, and the step it leaves
-stays well inside the band of 16.5 mV.
+(its size is listed) stays inside the band of 16.5 mV.
 
 The enable bench raises EN on a steady supply from the disabled operating
 point, and then lowers it from the enabled one, with the same sources and
@@ -339,9 +336,9 @@ load. Its figures are listed below.
 ===============================  =======  =========  ========  ========
 Enable bench, gain -40           typ      slow_cold  fast_hot  Limit
 ===============================  =======  =========  ========  ========
-EN to OUT in the 1 % band (us)   16.6     25.4       10.0      50
+EN to OUT in the 1 % band (us)   12.4     19.1       6.9       50
 EN to WAKE's fall (us)           18.2     28.7       10.4
-Same, sense 2.5 mV off REF (us)  39.6     64.0       21.9
+Same, sense 2.5 mV off REF (us)  40.3     64.9       22.3
 OUT's offset in that case (mV)   103      105        100
 Step at OUT when EN falls (mV)   547      600        489
 ===============================  =======  =========  ========  ========
@@ -419,26 +416,30 @@ The model bench (``model/bench.py``, a signoff command) runs the block
 benches at each corner on the same netlists and writes the parameters. Their
 values are listed below.
 
-=====================  ===========  ===========  ===========  ====================
+=====================  ===========  ===========  ===========  =====================
 Parameter              typ          slow_cold    fast_hot     Block run
-=====================  ===========  ===========  ===========  ====================
+=====================  ===========  ===========  ===========  =====================
 Rin                    90.0 kOhm    125.2 kOhm   59.0 kOhm    ladder
 R1                     1.010 MOhm   1.404 MOhm   0.662 MOhm   ladder
 R2                     3.029 MOhm   4.213 MOhm   1.985 MOhm   ladder
 Arm capacitor          9.54 pF      10.50 pF     8.59 pF      ladder, 100 kHz
 SUM capacitance        3.54 pF      3.26 pF      3.94 pF      stage probes
 GBW                    0.443 MHz    0.294 MHz    0.727 MHz    follower
-A0                     92.7 dB      89.3 dB      96.4 dB      follower
+A0                     92.7 dB      89.2 dB      96.4 dB      follower
 Output resistance      380 Ohm      510 Ohm      270 Ohm      stage probes, 1/gm6
-Slew, rising           0.274 V/us   0.145 V/us   0.593 V/us   slew, 20 to 80 %
+Slew, rising           0.362 V/us   0.166 V/us   0.677 V/us   slew, 20 to 80 %
 Slew, falling          0.275 V/us   0.145 V/us   0.593 V/us   slew, 20 to 80 %
-Lowest OUT             2.5 mV       1.4 mV       5.5 mV       slew
-VDD33 less highest     9.6 mV       10.9 mV      8.3 mV       slew
-PSRR at 1 kHz          105.6 dB     100.3 dB     114.4 dB     psrr
-Ripple transfer        0.0212       0.0227       0.0194       ripple, 20 MHz
+Lowest OUT             0.2 mV       0.2 mV       0.3 mV       slew
+VDD33 less highest     38.4 mV      37.0 mV      38.4 mV      slew
+PSRR at 1 kHz          105.1 dB     100.2 dB     114.1 dB     psrr
+Ripple transfer        0.0214       0.0229       0.0196       ripple, 20 MHz
 Bias start             0.23 us      0.26 us      0.21 us      enable, steady supply
 WAKE hold              18.0 us      28.5 us      10.2 us      enable, steady supply
-=====================  ===========  ===========  ===========  ====================
+I_LIM, sourcing        30.8 uA      24.8 uA      41.1 uA      limit, short to VSS
+I_LIM, sinking         30.9 uA      25.0 uA      41.2 uA      limit, short to VDD33
+Deglitch, LIM rising   16.1 us      24.7 us      9.4 us       deglitch
+Deglitch, LIM falling  17.1 us      27.0 us      9.9 us       deglitch
+=====================  ===========  ===========  ===========  =====================
 
 The slew bench drives the whole driver at -10 into both limits with 10 pF
 and 100 kOhm to mid-rail, so the slew and the limits are the amplifier's into
@@ -451,8 +452,8 @@ moves OUT by 100 mV at -40, and measures both 1 % settling times the same way
 Model bench                     typ       slow_cold  fast_hot  Limit
 ==============================  ========  =========  ========  =======
 1 % settling, transistors (us)  61.6      96.2       35.2
-1 % settling, model (us)        63.7      99.0       36.7
-Difference (%)                  3.4       2.9        4.2       15
+1 % settling, model (us)        63.7      99.1       36.7
+Difference (%)                  3.4       3.0        4.2       15
 Gain at -40, model (V/V)        -40.35    -41.49     -38.35    -42 to -38
 ==============================  ========  =========  ========  =======
 
@@ -480,38 +481,45 @@ has not been run again.
 10 Verification status
 ======================
 
-This revision's ``.ci/run`` on a clean clone did not pass, and its run did
-not finish within this revision's work: the sign-off of the whole driver
-failed where ngspice stopped with "timestep too small" in some runs (gain,
-limit, loop, psrr and loff samples and corners, design failures note 27),
-and the rld runs were still searching their operating points after 20
-minutes. The drawn cells' configurations had not been reached. The table
-below gives that state. The limit, lead-off and enable tables of sections
-6 and 7 are from that run, where its runs completed; the tables of section
-4, the drawn cells' tables of section 8 and the model's of section 9 are
-from the last passing sign-off run, before the limit and the lead-off flag
-were added, and were not written again.
+The figures of sections 4, 6, 7 and 9 come from one sign-off run of the
+whole driver in the working tree of this revision, ``signoff run
+signoff/ambrel.toml --only =spec``, and from ``signoff sim
+signoff/ambrel.toml rld``, which ran the rld bench's three corners again
+after its start was set to 50 ns steps; the generated table of section 4
+is written from the first run's values with the rld rows of the second. Every row of the
+two runs was met. The planted faults were run in the sign-off run before, with the
+operating points as they are now and the rld bench at 100 ns steps, and
+each was caught. No ``.ci/run`` on a clean clone was made of this revision,
+and the drawn cells' own configurations were not run again; their tables
+of section 8 are those of the last passing run.
+
+Every operating point of these runs is the last state of a 300 us
+transient from zero (the comment at the head of ``signoff/ambrel.toml``,
+and design failures, note 27), because Newton's search failed with the
+limit in place and a failed search left NaN behind. The kit's MOS model can
+return NaN in such a start as well: the decks that the sign-off runs do
+not meet it, and ngspice repeats them exactly, but a change of a deck can
+meet it again, as the rld bench did.
 
 ``.ci/run`` builds the layouts, runs ``make test`` (known-answer cases of the
 project's measurements, its rule script, the GDS fix, the model bench's
 measurements, the model and the datasheet scripts), then ``signoff run`` on
-each configuration in ``signoff/``. The last lines of those runs and the
-planted faults are listed below.
+each configuration in ``signoff/``. The planted faults are listed below.
 
-==========================  ================  ========================================
-Configuration               Verdict           Planted faults
-==========================  ================  ========================================
-signoff/ambrel.toml         SIGNOFF FAIL      start-up device left out of the drawn
-                                              bias (fails startup); last R2 segment
-                                              wired past its neighbour (fails
-                                              model_gain); LIM's gate fed by SRC
-                                              where it needs SRC_B (fails
-                                              limit_linear)
-signoff/ambrel_bias.toml    not reached
-signoff/ambrel_stage1.toml  not reached       half of the pair drawn on INP (fails
-                                              LVS)
-signoff/ambrel_stage2.toml  not reached
-==========================  ================  ========================================
+==========================  ========================================
+Configuration               Planted faults
+==========================  ========================================
+signoff/ambrel.toml         start-up device left out of the drawn
+                            bias (fails startup); last R2 segment
+                            wired past its neighbour (fails
+                            model_gain); LIM's gate fed by SRC
+                            where it needs SRC_B (fails
+                            limit_linear)
+signoff/ambrel_bias.toml    none
+signoff/ambrel_stage1.toml  half of the pair drawn on INP (fails
+                            LVS)
+signoff/ambrel_stage2.toml  none
+==========================  ========================================
 
 The project's own rows are the power-up of the shifters with VDD12 absent,
 start-up on a steady supply and under mismatch (as a yield), the right-leg
@@ -531,8 +539,9 @@ limit cell.
 
 Open items are kept in ``signoff/pending``, which CI prints. It holds the
 four cells that are still schematics (the limit, the lead-off flag, the
-ladder and the shifters), which the next step draws, and the two records
-of the limit outside CI that were not run; it holds no row. Not
+ladder and the shifters), which the next step draws, the two records of
+the limit outside CI that were not run, and CI's time, which exceeds 30
+minutes on 8 cores; it holds no row of the specification. Not
 checked at all are the model's right-leg dynamics and wake-up against the
 transistors, a body or cable capacitance above 230 pF, a series resistance
 at OUT above 150 Ohm, and a soft fault at OUT in CI (one run per corner

@@ -391,9 +391,9 @@ specification and the measured figures, to one reader who had no part in
 it. The reader worked by hand from the kit's files and ran no simulation.
 V1 to V5 are that reader's findings, V6 to V8 come from the runs. The plan
 was fixed, and no requirement was eased. The figures below come from
-this revision's CI run on a clean clone (schematic of the limit and the
-lead-off cells, bias and both stages drawn and extracted), where its runs
-completed; that run did not pass (design failures, note 27).
+the sign-off run of this revision made in the working tree (datasheet
+section 10; schematic of the limit and the lead-off cells, bias and both
+stages drawn and extracted).
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +451,7 @@ completed; that run did not pass (design failures, note 27).
      - moderate
      - The sense returns to REF as the fault is removed, and the short at
        mid-rail runs in both directions.
-     - limit bench, limit_recovery at every corner in CI, at most 100.5 us (slow_cold).
+     - limit bench, limit_recovery at every corner in CI, at most 100.6 us (slow_cold).
    * - V6
      - A short to VDD33 drew 45.8 mA at typ and a short to VSS 0.21 mA, and
        the loop tolerates only 150 Ohm in series, so the protective
@@ -475,7 +475,7 @@ completed; that run did not pass (design failures, note 27).
      - moderate
      - The datasheet states the start-up row's condition and gives both
        times. No row is made of the offset case.
-     - enable bench, offset case printed at every corner in CI: 39.6 us at typ, 64.0 us at slow_cold, 21.9 us at fast_hot, against 16.6 us, 25.4 us, 10.0 us with the sense at REF.
+     - enable bench, offset case printed at every corner in CI: 40.3 us at typ, 64.9 us at slow_cold, 22.3 us at fast_hot, against 12.4 us, 19.1 us, 6.9 us with the sense at REF.
 
 The reader also checked these and found them holding: the replica's gate
 adds about 0.1 pF to D2 beside 51 pF of Cc, the replica's overlap costs

@@ -326,17 +326,58 @@ three-inversion loop, so LIM stayed high through the whole ramp
 (limit_linear 99.9 %). SDB now comes from a Schmitt trigger, so it cannot
 rest between its levels, and the same operating point ends with LIM low.
 
-27 Operating points that still fail (open)
-==========================================
+27 Operating points lost to NaN after a failed search
+=====================================================
 
 With the 100 ns fallback the clean-clone run of CI still stopped in some
-runs (at least gain at typ sample 6) with "timestep too small" at the first
-points of the fallback's transient, where Newton, gmin and source stepping
-had failed first. ngspice names the first node that fails its convergence
-test, which is the EN pin in nearly every case, so the node does not point
-at the cause. The failures move from deck to deck with any change of a
-setting or a sample, which is why each of the fixes above cleared the
-decks it was tried on and not the next run. The cause is not found. The
-next step is a DC search that converges without the fallback: guesses
-for every internal node of the limit and the shifters, or a disable of the
-limit's latches during the search.
+runs (gain at typ sample 6 among them) with "timestep too small" at the
+first point of the fallback's transient. ngspice named the EN pin, but its
+dump of the last iteration showed every node as NaN, and EN is only the
+first node in its list. In a copy of that deck (gain, typ, sample 6, ramp
+down) the fallback alone ran through, and the same fallback after Newton
+alone, after Newton and gmin stepping, or after Newton and source stepping
+stopped with NaN: a failed search leaves NaN in the state that the fallback
+starts from. The searches fail because the kit's MOS model, compiled for
+ngspice's OSDI, takes Newton steps without voltage limiting; in the failed
+iterations nodes reached tens of volts, and in the follower and loop
+benches the bias cell's timer chain crept by 0.4 to 1.3 mV an iteration
+until the iteration limit. A floating-point trap on the copy that stopped (a library
+preloaded into ngspice that raises on an invalid operation, run under
+gdb) stopped in the PSP model's evaluation, at the logarithm of -5.36.
+
+Every operating point now comes from the transient alone: 300 us from
+zero with the sources at their DC value, at most 100 ns a step. On copies
+of the last clean-clone run's decks, with each analysis replaced by an
+operating point, it ran 77 decks of 12 benches (the gain bench's 30
+samples among them) without an error, and where Newton converged (noise,
+PSRR, loop, supply and ripple at typ, with guesses on D2 and PB2) the
+figures agreed within 0.05 %, PSRR at 1 kHz within 0.5 dB. Two settings
+broke it. A ramp of the sources (1, 5, 10 or 20 us) stopped the ripple
+bench at slow_cold or the gain bench at typ sample 6. The limit and
+lead-off benches' reltol of 1e-4 (and the limit bench's vntol of 1e-5)
+stopped the start at fast_hot in the lead-off bench and in two of ten
+samples at typ in the limit bench; both now run Gear at the default
+tolerances, and the three limit samples that had stopped ran through with
+the same held currents under trapezoidal and Gear integration. The ladder
+bench alone searches first: the transient's last step carries the
+trapezoidal ringing of the arm capacitor, which sits between two ideal
+sources, into the currents that it reads (Rin read 3.7 kOhm at slow_cold,
+against 125.2 kOhm from Newton). A step of 500 ns instead of 100 ns ran
+the operating points about 2.5 times faster (noise bench at typ) and
+stopped four of the gain bench's ten samples at typ in the first minutes of
+a sign-off run, which was then ended, so the step stays at 100 ns. With
+that step the whole sign-off ran with one error: in the rld bench at
+fast_hot, whose circuit holds five drivers and whose six analyses each
+start from zero, the fourth start stopped with NaN. A floating-point trap
+on that deck stopped in the PSP model's evaluation at the logarithm of
+-5.23, and the handle of that evaluation named the PMOS of the limit's SRC
+inverter (XSRIP); in the gain deck above it had named XSRN2 of the same
+latch. Run again, the deck stopped at its fourth start with 100 ns steps
+over 200 us and passed every analysis with 70 ns steps over 300 us; with
+70 ns the bench then stopped at typ, again at its fourth start, where the
+150 Ohm case begins. With 50 ns steps the bench passed at every corner
+(``signoff sim``, about 15 minutes for the three corners side by side),
+and that is its setting. Its ring row then read 0.14 mVpp at fast_hot,
+against 0.0004 mVpp under Newton's operating point; the cause of the
+rise was not traced, and the row's limit is 1 mVpp. The fault is not removed, only not met in the decks that CI runs,
+which ngspice repeats exactly; a change of a deck can meet it again.

@@ -9,6 +9,7 @@
 # (extracted where drawn). The parameters go to ambrel_params.svh and
 # parameters.txt in the run folder.
 
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -81,22 +82,33 @@ def simulate(name, bench, folder, header, netlist, params=None):
 # parameters
 # ----------------------------------------------------------------------------
 
+# The block runs are independent, so they run side by side, each ngspice on
+# one thread; their figures are read in the order below, so the first
+# failure in that order is the one reported.
+BLOCK_RUNS = [
+    ("ladder", ["rin_kohm", "r1_mohm", "r2_mohm", "ratio_g40", "carm_pf"]),
+    ("follower", ["gbw_mhz", "loop_a0_db", "cin_pf", "gm6_us"]),
+    ("psrr", ["psrr_1k_db"]),
+    ("ripple", ["out_pp", "supply_pp"]),
+    ("enable", ["bias_en_us", "wake_en_us"]),
+    ("limit", ["i_short_vss_ua", "i_short_vdd_ua"]),
+    ("deglitch", ["deglitch_rise_us", "deglitch_fall_us"]),
+    ("slew", None),
+]
+PARALLEL_RUNS = 4
+
+
 def parameters(folder, header, netlist, vdd):
-    ladder = measure.read_values(simulate("ladder", BENCHES / "ladder.sp", folder, header, netlist),
-                                 ["rin_kohm", "r1_mohm", "r2_mohm", "ratio_g40", "carm_pf"])
-    follower = measure.read_values(simulate("follower", BENCHES / "follower.sp", folder, header, netlist),
-                                   ["gbw_mhz", "loop_a0_db", "cin_pf", "gm6_us"])
-    psrr = measure.read_values(simulate("psrr", BENCHES / "psrr.sp", folder, header, netlist),
-                               ["psrr_1k_db"])
-    ripple = measure.read_values(simulate("ripple", BENCHES / "ripple.sp", folder, header, netlist),
-                                 ["out_pp", "supply_pp"])
-    enable = measure.read_values(simulate("enable", BENCHES / "enable.sp", folder, header, netlist),
-                                 ["bias_en_us", "wake_en_us"])
-    limit = measure.read_values(simulate("limit", BENCHES / "limit.sp", folder, header, netlist),
-                                ["i_short_vss_ua", "i_short_vdd_ua"])
-    deglitch = measure.read_values(simulate("deglitch", BENCHES / "deglitch.sp", folder, header, netlist),
-                                   ["deglitch_rise_us", "deglitch_fall_us"])
-    simulate("slew", BENCHES / "slew.sp", folder, header, netlist)
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        runs = {name: pool.submit(simulate, name, BENCHES / f"{name}.sp", folder, header, netlist)
+                for name, _ in BLOCK_RUNS}
+        figures = {}
+        for name, wanted in BLOCK_RUNS:
+            log = runs[name].result()
+            if wanted is not None:
+                figures[name] = measure.read_values(log, wanted)
+    ladder, follower, psrr, ripple, enable, limit, deglitch = (
+        figures[name] for name in ["ladder", "follower", "psrr", "ripple", "enable", "limit", "deglitch"])
     times, values = measure.read_wave(folder / "slew.txt")
 
     if enable["wake_en_us"] <= enable["bias_en_us"]:

@@ -151,8 +151,8 @@ XCLIN CL     CLB    VSS    VSS    sg13_hv_nmos w=0.3u l=1u
 * initial guesses for the DC search
 * ----------------------------------------------------------------------------
 * Both modes are off at every operating point that a bench starts from.
-* Without these guesses the search passed through half-engaged modes and
-* failed, or its fallback ended with PB2 partly lifted.
+* These guesses serve a Newton search; sign-off's operating points come
+* from a transient from zero instead, and were run with them in place.
 .nodeset v(LX)={vdd} v(SRC)=0 v(SRC_B)={vdd} v(SNK)=0 v(SNK_B)={vdd}
 .nodeset v(SD)=0 v(SDB)={vdd} v(WA)=0 v(WB)=0 v(Y6)=0 v(CL)=0 v(CLB)={vdd} v(LIM)=0
 .nodeset v(RX)=0.64 v(RY)=1.5 v(PL)={vdd-1} v(RS)=0

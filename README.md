@@ -37,28 +37,34 @@ happens when the electrode comes off and mains on the body pushes the loop into 
 ## 1 Results
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its limit, its value at each corner, its source and
-the run that made it. This revision adds the output current limit and the lead-off flag; its CI run on a clean
-clone did not pass (ngspice stopped with "timestep too small" in some runs, datasheet section 10), so the table
-below is still the last passing run's, made before the limit was added. It repeats the worst corner of the main
-rows from that run,
-`signoff run signoff/ambrel.toml` as run by `.ci/run`, with the bias generator and both stages drawn and extracted
-(capacitance only) and the ladder, level shifters, limit and lead-off flag as schematics with estimated wire
-loads. The last two rows come from the real-number model against those netlists.
+the run that made it. This revision adds the output current limit and the lead-off flag. The table below repeats
+the worst corner of the main rows from this revision's sign-off run in the working tree (datasheet section 10):
+`signoff run signoff/ambrel.toml --only =spec`, with the rld bench's corners run again by `signoff sim`, the bias
+generator and both stages drawn and extracted (capacitance only) and the ladder, level shifters, limit and
+lead-off flag as schematics with estimated wire loads. The last two rows come from the real-number model against
+those netlists. No `.ci/run` on a clean clone was made of this revision.
 
 | figure | limit | worst value | corner |
 |---|---|---|---|
 | gain, whole driver | -42 to -38 V/V | -38.36 V/V | fast_hot |
-| gain error at -10 and -40, under mismatch | at most 5 % | 4.24 % | slow_cold |
-| phase margin, follower into 10 pF | at least 55 deg | 68.52 deg | fast_hot |
+| gain error at -10 and -40, under mismatch | at most 5 % | 4.201 % | slow_cold sample 4 |
+| phase margin, follower into 10 pF | at least 55 deg | 68.5 deg | fast_hot |
 | phase margin, loop at -10 and -40 | at least 55 deg | 79.2 deg | fast_hot |
-| PSRR at 1 kHz, input-referred, gain -40 | at least 60 dB | 100.3 dB | slow_cold |
-| output under 100 mVpp 20 MHz on VDD33 | at most 10 mVpp | 2.272 mVpp | slow_cold |
+| PSRR at 1 kHz, input-referred, gain -40 | at least 60 dB | 100.2 dB | slow_cold |
+| output under 100 mVpp 20 MHz on VDD33 | at most 10 mVpp | 2.285 mVpp | slow_cold |
 | input-referred noise, 0.5 to 150 Hz | at most 3 uV rms | 1.669 uV rms | fast_hot |
-| start-up into the 1 % band | at most 50 us | 33.07 us | slow_cold |
-| supply current | at most 300 uA | 217.9 uA | typ |
-| right-leg loop, both gains, 22 pF and 220 pF of body | at least 45 deg | 50.96 deg | fast_hot |
-| PSRR at 1 MHz (stretch) | at least 35 dB | 35.5 dB | slow_cold |
-| disabled current at 85 C (stretch) | at most 100 nA | 4.261 nA | fast_hot |
+| start-up into the 1 % band | at most 50 us | 31.77 us | slow_cold |
+| supply current | at most 300 uA | 231.3 uA | typ |
+| right-leg loop, both gains, 22 pF and 220 pF of body | at least 45 deg | 50.88 deg | fast_hot |
+| held fault current, four faults, ten samples | at most 50 uA | 43.43 uA | fast_hot sample 9 |
+| held fault current, four faults, ten samples | at least 20 uA | 22.9 uA | slow_cold sample 7 |
+| recovery after a fault into the 1 % band | at most 200 us | 100.6 us | slow_cold |
+| LIM at both ends of the output range | at most 10 % of VDD33 | 6.477e-06 % | fast_hot |
+| LOFF with the electrode in place | never above half of VDD12 | 1.091e-05 % | fast_hot |
+| LOFF high with the electrode off | at least 0.8 of the time | 0.9705 | fast_hot |
+| LOFF low after the electrode's return | at most 20 ms | 0.04881 ms | slow_cold |
+| PSRR at 1 MHz (stretch) | at least 35 dB | 35.22 dB | slow_cold |
+| disabled current at 85 C (stretch) | at most 100 nA | 4.629 nA | fast_hot temp=85 |
 | model against transistors, 1 % settling of a 100 mV step | at most 15 % | 4.227 % | fast_hot |
 | model's gain at -40 | -42 to -38 V/V | -38.35 V/V | fast_hot |
 
