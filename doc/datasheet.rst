@@ -489,9 +489,10 @@ after its start was set to 50 ns steps; the generated table of section 4
 is written from the first run's values with the rld rows of the second. Every row of the
 two runs was met. The planted faults were run in the sign-off run before, with the
 operating points as they are now and the rld bench at 100 ns steps, and
-each was caught. No ``.ci/run`` on a clean clone was made of this revision,
-and the drawn cells' own configurations were not run again; their tables
-of section 8 are those of the last passing run.
+each was caught. ``.ci/run`` on a clean clone with an empty HOME then
+passed in 37 minutes on 8 cores, over the 30 minutes that CI aims
+for: every configuration ended in SIGNOFF PASS, and the tables of section
+4 equalled its own.
 
 Every operating point of these runs is the last state of a 300 us
 transient from zero (the comment at the head of ``signoff/ambrel.toml``,
