@@ -24,9 +24,11 @@ In use the driver sits inside the right-leg loop, where it works as a follower
 of the body. Its GBW is therefore held low (0.29 to 0.73 MHz), and after
 enable a wake-up hold (WAKE) settles the output at gain -10 before the gain
 switch opens. An output current limit holds the electrode's current between
-20 and 50 uA in any fault that saturates the amplifier, and a lead-off flag
-(LOFF, 1.2 V) rises once the limit has held for its deglitch time, as it does
-when the electrode comes off and mains drives the loop into the rails.
+20 and 50 uA when OUT is shorted to a rail or held at mid-rail against the
+loop, though not yet through a series resistance (section 6.1), and a
+lead-off flag (LOFF, 1.2 V) rises once the limit has held for its deglitch
+time, as it does when the electrode comes off and mains drives the loop into
+the rails.
 
 Unless a line says otherwise, each figure below comes from the sign-off run
 ``signoff run signoff/ambrel.toml`` of this revision, made by ``.ci/run``.
@@ -245,9 +247,14 @@ electrode such a fault is bounded by the electrode itself: OUT can move at
 most 3.6 V from the body, so a wet electrode of 51 kOhm passes at most
 about 65 uA before the amplifier saturates and the limit takes over (about
 32 uA with the body at mid-rail), and a dry electrode of 1 MOhm passes at
-most 3.6 uA whatever the driver does. In every fault that saturates the
-amplifier, the current a patient can see is the held current of the table
-above, at most 43.4 uA under mismatch in the sign-off run.
+most 3.6 uA whatever the driver does. The held currents of the table above
+cover the bench's four faults only. A fault through a series resistance,
+in which M6 pulls OUT near VSS before the sinking mode engages, is not
+held: in held-out runs of the design review (section 8, W1), OUT through
+10 kOhm to mid-rail with the sense 100 mV above REF drew 181 uA at typ (165
+and 198 uA at slow_cold and fast_hot), and through 1 kOhm 1.6 mA, with LIM
+and LOFF high. A rebuild of the limit that holds these faults has not
+landed.
 
 6.2 Lead-off flag
 -----------------
@@ -541,8 +548,11 @@ limit cell.
 Open items are kept in ``signoff/pending``, which CI prints. It holds the
 four cells that are still schematics (the limit, the lead-off flag, the
 ladder and the shifters), which the next step draws, the two records of
-the limit outside CI that were not run, and CI's time, which exceeds 30
-minutes on 8 cores; it holds no row of the specification. Not
+the limit outside CI that were not run, CI's time, which exceeds 30
+minutes on 8 cores, and the repairs of the design review's eighth round
+that have not landed (the hold through a series resistance, and operating
+points from ngspice's own search with their bench); it holds no row of the
+specification. Not
 checked at all are the model's right-leg dynamics and wake-up against the
 transistors, a body or cable capacitance above 230 pF, a series resistance
 at OUT above 150 Ohm, and a soft fault at OUT in CI (one run per corner

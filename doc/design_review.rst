@@ -562,3 +562,97 @@ the two modes never engaging together, and the lead-off flag's polarity,
 deglitch and VDD33-absent hold. Not checked by the reader: the stability
 of the lift and clamp loops, the centring of I_LIM, and mismatch beyond
 sigma estimates.
+
+8 Eighth round, the limit held through any fault path
+=====================================================
+
+The landed limit and lead-off flag were run in held-out use cases at three
+corners, and ngspice's own operating-point search was tried on the whole
+driver (W1 to W4). The revised plan was then read by one reader who had no
+part in it and worked by hand (W5 to W9). A rebuild of the limit that
+answers them was made and run on schematics with ``signoff sim``, but it
+has not landed (design failures, notes 28 to 37), so every fault below is
+still open in the netlists of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - decision
+     - covered by
+   * - W1
+     - Through 10 kOhm to mid-rail, sense 100 mV above REF, M6 pulls OUT
+       to 2.4 mV before the sinking mode engages; the holding replica's
+       mirror, powered from OUT, has no headroom and the driver sinks
+       181 uA at typ (1.6 mA through 1 kOhm).
+     - serious
+     - Open. The rebuild runs mirror and clamp from VDD33 and holds the
+       replica's drain about 0.1 V above OUT through a cascode (failures,
+       note 28); it held 22.0 to 45.6 uA in the four series faults at the
+       three corners, nominal devices.
+     - Not in CI: the limit bench's series faults and the row
+       limit_series are in the rebuild (``signoff/pending``).
+   * - W2
+     - The search (Newton, gmin stepping, source stepping) fails on the
+       whole driver at slow_cold and fast_hot, and the 10 us fallback
+       starts the bias off or a mode engaged.
+     - serious
+     - Open. The rebuild removed every self-hold and four causes that the
+       search met (failures, notes 29 to 32); its operating-point bench
+       converged at every corner on ten samples in one state, but the
+       search still failed in other decks at slow_cold (note 37).
+     - Not in CI: the operating-point bench and row op_match are in the
+       rebuild; CI's operating points are still 300 us transients.
+   * - W3
+     - A 300 us transient for every operating point takes CI to 37
+       minutes, is fragile, and raises the ring row to 0.14 mVpp.
+     - moderate
+     - Open with W2. In the rebuild the rld bench read 0.0004 mVpp at
+       every corner from the search's operating point.
+     - CI time on a clean clone.
+   * - W4
+     - The datasheet states 43.4 uA at most in every fault that
+       saturates the amplifier, untrue for W1's faults.
+     - serious
+     - Fixed in the datasheet, which now names W1's faults and their
+       currents.
+     - Datasheet section 6.1.
+   * - W5
+     - A replica drain fixed at VDD33 reads M6 at 0.72 to 0.78 of its
+       current at OUT = 1.3 V, more than the window allows.
+     - serious
+     - Taken in the rebuild: the drain follows OUT through the cascode;
+       above about VDD33 - 1 V it stops at the mirror's headroom and the
+       sunk current read up to 25 % high (46.1 uA at fast_hot).
+     - Not in CI.
+   * - W6
+     - A hold charged from the window runs out once the clamp holds, so
+       the sinking mode cycles.
+     - serious
+     - Taken in the rebuild: each hold is an output of a comparator on
+       INP and INN; a hold slower than the window's fall let the mode
+       chatter at a fault's onset (failures, note 33).
+     - Not in CI.
+   * - W7
+     - A continuous limit driven by the window in proportion is a
+       positive loop for sinking.
+     - serious
+     - Not used.
+     - None needed.
+   * - W8
+     - The plan's bounds of a linear fault (I7/2 sourcing, I7 sinking) are
+       not the circuit's.
+     - moderate
+     - Fixed in the datasheet and the plan, which state the bounds as
+       built.
+     - Datasheet section 6.1.
+   * - W9
+     - Read literally, the rule against self-feedback removes the sourcing
+       window's release device.
+     - moderate
+     - In the rebuild the device was removed for another reason (failures,
+       note 35).
+     - Not in CI.

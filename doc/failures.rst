@@ -381,3 +381,129 @@ and that is its setting. Its ring row then read 0.14 mVpp at fast_hot,
 against 0.0004 mVpp under Newton's operating point; the cause of the
 rise was not traced, and the row's limit is 1 mVpp. The fault is not removed, only not met in the decks that CI runs,
 which ngspice repeats exactly; a change of a deck can meet it again.
+
+Notes 28 to 36 were met while the limit was rebuilt to hold faults through
+a series resistance and to take every operating point from ngspice's own
+search with the fallback off. That rebuild has not landed: the netlists,
+benches and configuration of this revision are the ones that notes 1 to 27
+describe. Each fix below is the one made in the rebuild, and each figure
+comes from ``signoff sim`` on the rebuild's schematics.
+
+28 Sinking hold without headroom
+================================
+
+Through 10 kOhm to mid-rail with the sense 100 mV above REF, M6 pulled OUT
+to 2.4 mV before the sinking mode engaged. The holding replica's mirror was
+powered from OUT, so it had no headroom, the clamp never conducted and D2
+rose to 2.3 V with the mode engaged: the driver sank 181 uA at typ and 1.6
+mA through 1 kOhm, with LIM and LOFF high (held-out runs of the design
+review). In the rebuild the replica's mirror and the clamp run from VDD33,
+and a cascode whose gate sits one matched NMOS Vgs above OUT holds the
+replica's drain about 0.1 V above OUT, so the replica reads high when OUT is
+near VSS and the clamp closes. The limit bench's faults through 1 kOhm and
+10 kOhm to mid-rail and to VDD33 cover it; at the three corners, nominal
+devices, the rebuild held 22.0 to 45.6 uA in these four faults.
+
+29 A Schmitt trigger on the search's path
+=========================================
+
+With the limit's self-holds removed, the DC search still failed at
+slow_cold. A sweep of an explicit conductance from every node to ground,
+stepped down from 1 mS as gmin stepping does, showed where: the shunted
+rhigh chain of the lead-off timer carried TIMER through the Schmitt
+trigger's band, whose state flipped, a fold that continuation cannot
+follow. In the rebuild TIMER idles at VSS, where the shunts also pull it, and
+the flag's threshold is a plain inverter with a larger timer capacitor, 3.3 pF
+instead of 1.54 pF, which keeps the deglitch inside 5 to 50 us.
+
+30 Nodes that float while idle or disabled
+==========================================
+
+The sinking mirror's diode node H6 had its source switched to VSS while
+idle, so with no current it was held only by leakage, which at -20 C is
+numerically nothing; several replica and comparator nodes were the same
+with EN low. In the rebuild the mirror runs from VDD33 with a pull-up on H6 while
+idle, and each such node has a small device that ties it while EN is low.
+
+31 Modes engaged along the search's path
+========================================
+
+Under the shunts of gmin stepping the ladder's MOhm strings pull SUM down,
+so at gain -40 the loop sits against the top rail for shunts between
+about 7e-9 and 2e-8 S at slow_cold. The sourcing mode engaged there, and
+its release, with I6 following I7 back, is a snap. Gating the modes with
+WAKE alone was not enough, because WAKE falls at about 1.6e-8 S. The
+rebuild arms the limit through AD, which charges from a few nA once WAKE has
+fallen (about 10 us), so AD stays low while the shunts exceed about
+3e-9 S, and both windows are held idle until then. With these changes the
+operating-point bench converged at every corner on ten samples; later
+changes lost that again at slow_cold (note 37).
+
+32 A pull-up that fed the lift
+==============================
+
+A pull-up on the lift's cascode drain E7, meant to take the drain current
+off while idle, conducted together with the enable switch while SRC was
+half-way and fed the lift's diode, so PB2 rose by itself. The rebuild
+dropped the pull-up; the cascode's channel holds E7 at X7 while idle.
+
+33 Sinking mode chattering at a fault's onset
+=============================================
+
+The first hold timer took about 8 us to charge. Through 1 kOhm to
+mid-rail the window engaged the sinking mode, the clamp cut I6, the window
+fell and the mode let go before the hold was up, about every 0.7 us, and
+the run stopped with "timestep too small". At fast_hot the error
+comparator's threshold, a quarter of the tail, needed more than the 82 mV
+that the fault left at the input, so the hold never charged and the driver
+sank 655 uA. In the rebuild the comparator's pair is in weak inversion, its threshold
+is 0.4 of the tail (near 20 mV at typ) and its timers charge on I_REF into
+1.5 pF, about 1 us; the same fault holds 37.6 uA at fast_hot.
+
+34 Lead-off flag lost at the top rail
+=====================================
+
+With the sourcing window's M7 replica cascoded to OUT like the lift's,
+the replica read M7 in triode at the top rail, so a loop held against the
+rail by a light load (the electrode off, the body 50 mV below mid-rail)
+raised neither window nor hold, and LOFF stayed low. The window's replica
+got its drain back at WA; only the lift's replica and the clamp's M7 copy
+are cascoded to OUT.
+
+35 Window oscillating with its own release device
+=================================================
+
+The sourcing window's extra device, which lowered WA while sourcing so
+that the mode let go at I7/8, made a negative loop with the mode's gate.
+With WA at its threshold near the top rail, SRC and WA oscillated in a few
+hundred ns and the lead-off bench stopped with "timestep too small". The
+rebuild dropped the device; the hold on the loop's error keeps a real fault.
+
+36 Sinking window tripping in normal operation at fast_hot
+==========================================================
+
+A sinking threshold fixed at 145 times the limit's reference sat within
+15 % of I6 in normal operation at fast_hot, where the replica's drain is
+1 V above M6's. The sinking mode engaged every 30 us in the
+operating-point bench. The rebuild went back to 2 I7 plus 25 I_REF, with I7
+read from the bias cell's PB1, which no mode moves.
+
+37 Operating points still lost at slow_cold
+===========================================
+
+The rebuild's last state did not land because ngspice's search still failed
+in several decks at slow_cold: the gain bench at every mismatch sample (its
+operating points sit 0.25 V beyond an end of the output range), the enable
+and PSRR benches, and the lead-off bench at slow_cold after its tolerances
+were tightened. A DC sweep of an explicit conductance from every node to
+ground, in steps of 1/100 of a decade from 1 mS down to 3e-13 S, followed
+the failing gain deck to the right solution without a fold, so the path has
+no turning point left; it has steep steps, where a logic node or a replica
+node swings by volts within one step (the limit arming, the sinking mode's
+OUT threshold, the lift's cascode drain). ngspice's dynamic gmin stepping
+refines a failed step at most about eight times before it gives up, and
+each change of the cell moved which deck met such a step. The same tightened
+tolerances (reltol 1e-4) that carried the lead-off bench through the modes'
+changes made the limit bench take 27 minutes at fast_hot. Fault transients at
+default tolerances still stopped with "timestep too small" at a mode's
+change in some versions, always naming the EN pin's node.

@@ -9,10 +9,11 @@ right-leg loop, where it works as a follower of the body, so its GBW is kept low
 hold settles it at gain -10 before the gain switch opens. Its output PMOS's gate line rides on 27 pF to VDD33,
 so that supply ripple above the loop's bandwidth stays off the electrode.
 
-An output current limit holds the electrode's current between 20 and 50 uA in any fault that saturates the
-amplifier (OUT shorted to either rail, or held at mid-rail against the loop), so that the driver can go on a
-patient, and a lead-off flag LOFF on the 1.2 V side rises once the limit has held for a deglitch time, which
-happens when the electrode comes off and mains on the body pushes the loop into the rails.
+An output current limit holds the electrode's current between 20 and 50 uA when OUT is shorted to either rail or
+held at mid-rail against the loop, and a lead-off flag LOFF on the 1.2 V side rises once the limit has held for
+a deglitch time, which happens when the electrode comes off and mains on the body pushes the loop into the
+rails. The limit does not yet hold a fault through a series resistance that lets M6 pull OUT near VSS first:
+through 10 kOhm to mid-rail the driver sank 181 uA at typ, and 1.6 mA through 1 kOhm (datasheet section 6.1).
 
 ```
                VDD12 | VDD33
@@ -139,8 +140,10 @@ The folders are listed below.
 
 ## 5 Open items
 
-Everything not met or not built is listed in `signoff/pending`, which CI prints. It holds no row: every row of the
-specification and of the project is built and met in the run above. It holds the four cells that are still
+Everything not met or not built is listed in `signoff/pending`, which CI prints. Every row of the specification
+and of the project that is built is met in the run above. The limit's hold through a series resistance, the
+operating-point bench and the operating points from ngspice's own search (design review, section 8) are not built
+in this revision and stand there as rows without a colon. It holds the four cells that are still
 schematics (the limit, the lead-off flag, the ladder and the shifters), which the next step draws, and the
 limit's 100-sample mismatch and crossing runs outside CI, which have not been run on the cells as they now are.
 What was not run is listed at the end of the datasheet.
