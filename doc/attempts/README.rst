@@ -3,8 +3,9 @@
 .. ---------------------------------------------------------------------------
 
 Each file here records one row's failed attempts: what was tried, the figure
-it gave and why it missed. The rows below were met after the attempts they
-list, so none of them is out of reach.
+it gave and why it missed. The rows below other than op_match were met after
+the attempts they list, so none of them is out of reach; op_match is not
+built in this revision.
 
 .. list-table::
    :header-rows: 1
@@ -24,3 +25,6 @@ list, so none of them is out of reach.
    * - psrr_1meg (stretch)
      - 1
      - met
+   * - op_match
+     - 3
+     - not built; the rebuild that it judges has not landed
