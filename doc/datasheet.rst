@@ -250,10 +250,11 @@ about 65 uA before the amplifier saturates and the limit takes over (about
 most 3.6 uA whatever the driver does. The held currents of the table above
 cover the bench's four faults only. A fault through a series resistance,
 in which M6 pulls OUT near VSS before the sinking mode engages, is not
-held: in held-out runs of the design review (section 8, W1), OUT through
-10 kOhm to mid-rail with the sense 100 mV above REF drew 181 uA at typ (165
-and 198 uA at slow_cold and fast_hot), and through 1 kOhm 1.6 mA, with LIM
-and LOFF high. A rebuild of the limit that holds these faults has not
+held: in ``signoff sim`` runs of the limit bench with these faults added,
+on the schematic of this revision and not in CI (design review, section 8,
+W1), OUT through 10 kOhm to mid-rail with the sense 100 mV above REF drew
+181 uA at typ (165 and 198 uA at slow_cold and fast_hot), and through
+1 kOhm 1.6 mA, with LIM and LOFF high. A rebuild of the limit that holds these faults has not
 landed.
 
 6.2 Lead-off flag

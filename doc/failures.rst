@@ -382,7 +382,7 @@ against 0.0004 mVpp under Newton's operating point; the cause of the
 rise was not traced, and the row's limit is 1 mVpp. The fault is not removed, only not met in the decks that CI runs,
 which ngspice repeats exactly; a change of a deck can meet it again.
 
-Notes 28 to 36 were met while the limit was rebuilt to hold faults through
+Notes 28 to 37 were met while the limit was rebuilt to hold faults through
 a series resistance and to take every operating point from ngspice's own
 search with the fallback off. That rebuild has not landed: the netlists,
 benches and configuration of this revision are the ones that notes 1 to 27
@@ -396,8 +396,8 @@ Through 10 kOhm to mid-rail with the sense 100 mV above REF, M6 pulled OUT
 to 2.4 mV before the sinking mode engaged. The holding replica's mirror was
 powered from OUT, so it had no headroom, the clamp never conducted and D2
 rose to 2.3 V with the mode engaged: the driver sank 181 uA at typ and 1.6
-mA through 1 kOhm, with LIM and LOFF high (held-out runs of the design
-review). In the rebuild the replica's mirror and the clamp run from VDD33,
+mA through 1 kOhm, with LIM and LOFF high (``signoff sim`` of the limit
+bench with these faults added, on the landed schematic; not in CI). In the rebuild the replica's mirror and the clamp run from VDD33,
 and a cascode whose gate sits one matched NMOS Vgs above OUT holds the
 replica's drain about 0.1 V above OUT, so the replica reads high when OUT is
 near VSS and the clamp closes. The limit bench's faults through 1 kOhm and

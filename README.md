@@ -12,8 +12,8 @@ so that supply ripple above the loop's bandwidth stays off the electrode.
 An output current limit holds the electrode's current between 20 and 50 uA when OUT is shorted to either rail or
 held at mid-rail against the loop, and a lead-off flag LOFF on the 1.2 V side rises once the limit has held for
 a deglitch time, which happens when the electrode comes off and mains on the body pushes the loop into the
-rails. The limit does not yet hold a fault through a series resistance that lets M6 pull OUT near VSS first:
-through 10 kOhm to mid-rail the driver sank 181 uA at typ, and 1.6 mA through 1 kOhm (datasheet section 6.1).
+rails. The limit does not yet hold a fault through a series resistance that lets M6 pull OUT near VSS first;
+datasheet section 6.1 gives the currents measured in such faults.
 
 ```
                VDD12 | VDD33
